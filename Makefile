@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# Makefile             TRESA netlists, main run and checks
+# ---------------------------------------------------------------------------
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+COSIM    := build/rtl/tresa_seq_cosim.vvp
+SIM_DIR  := build/signoff/tresa.sim
+
+.PHONY: all netlists rtl fastpass fastpass-high test unit seq signoff clean
+
+all: netlists rtl fastpass
+
+netlists: $(NETLISTS)
+
+rtl: $(COSIM)
+
+# xschem needs a writable ~/.xschem, and CI starts with an empty HOME
+build/spice/%.spice: cells/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/spice -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+$(COSIM): rtl/tresa_seq.sv rtl/tresa_seq_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# ---------------------------------------------------------------------------
+# Main run: the specification's fast pass at typical
+# ---------------------------------------------------------------------------
+
+fastpass: netlists rtl
+	signoff sim signoff/tresa.toml fastpass --corner tt
+	@echo "held levels (code, volts):"
+	@cat $(SIM_DIR).fastpass/spec/fastpass/tt/held.txt
+
+# The same pass from holds at 2.7 V, recorded in doc/runs.rst
+fastpass-high: netlists rtl
+	signoff sim signoff/tresa.toml fastpass --corner tt --at hold_start=2.7
+	@cat $(SIM_DIR).fastpass/spec/fastpass/*/held.txt
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+test: unit seq signoff
+
+unit:
+	python3 tests/run_unit.py
+
+seq: build/rtl/tb_tresa_seq.vvp
+	vvp -n $< | tee build/rtl/tb_tresa_seq.log
+	@grep -q ' 0 failed$$' build/rtl/tb_tresa_seq.log
+
+build/rtl/tb_tresa_seq.vvp: rtl/tresa_seq.sv tests/seq/tb_tresa_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+signoff: netlists rtl
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|*/wip_*) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

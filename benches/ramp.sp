@@ -1,0 +1,81 @@
+* ramp: fine steps, coarse steps and gear changes of the integrator core
+* ---------------------------------------------------------------------------
+* ramp.sp    Integrator ramp sampled once a period
+* ---------------------------------------------------------------------------
+
+* Tolerances: reltol=1e-4 from the configuration, maximum time step 20 ns.
+
+.include $ROOT/netlist/tresa_array.spice
+.include $ROOT/netlist/tresa_core.spice
+.include $ROOT/netlist/tresa_demux.spice
+
+* supplies and reference, ramped from 0 V so that the run starts with uic
+vdda   VDDA 0 pwl(0 0 100n {vdd})
+vddl   VDDL 0 pwl(0 0 100n {vdd_logic})
+vref   VREF_SRC 0 0.3
+rref   VREF_SRC VREF 1k
+
+* clock, period k starts at the rising edge at 2 us + k us
+vclk   CLK_SRC 0 pulse(0 {vdd_logic} 2u 1n 1n 499n 1u)
+rclk   CLK_SRC CLK 100
+
+* controls change 5 ns after the falling edge before their period
+* periods 0, 1 and 66 reset, 2 to 65 fine, 67 to 98 coarse, 99 to 130 fine,
+* 131 to 160 coarse and 161 to 224 fine
+vrst   RST_SRC 0 pwl(0 {vdd_logic} 3.505u {vdd_logic} 3.507u 0 67.505u 0 67.507u {vdd_logic} 68.505u {vdd_logic} 68.507u 0)
+vfine  FINE_SRC 0 pwl(0 0 3.505u 0 3.507u {vdd_logic} 67.505u {vdd_logic} 67.507u 0 100.505u 0 100.507u {vdd_logic}
++ 132.505u {vdd_logic} 132.507u 0 162.505u 0 162.507u {vdd_logic})
+vcoar  COARSE_SRC 0 pwl(0 0 68.505u 0 68.507u {vdd_logic} 100.505u {vdd_logic} 100.507u 0 132.505u 0 132.507u {vdd_logic}
++ 162.505u {vdd_logic} 162.507u 0)
+rrst   RST_SRC    RST    100
+rfine  FINE_SRC   FINE   100
+rcoar  COARSE_SRC COARSE 100
+
+* phase generator and level shifters
+xphase CLK FINE COARSE RST 0 0 0 0 0 0 0 0 F_P2H C_P2H
++      F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HL C_P2HL RSTHL
++      SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQ7 VDDL 0 tresa_phase
+xlsf   F_P2HL F_P2H F_P2HB VDDL VDDA 0 tresa_ls
+xlsc   C_P2HL C_P2H C_P2HB VDDL VDDA 0 tresa_ls
+xlsr   RSTHL  RSTH  RSTHB  VDDL VDDA 0 tresa_ls
+
+* core, bias, and the demultiplexer with every gate open
+xcore  VDDA VDDL 0 VREF IB SUM RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core
+xbias  VDDA 0 IB tresa_bias
+xdemux RAMP SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQ7
++      VOUT0 VOUT1 VOUT2 VOUT3 VOUT4 VOUT5 VOUT6 VOUT7 VDDL VDDA 0 tresa_demux
+
+.control
+set num_threads=1
+save ramp sum
+tran 1n 227.1u 0 20n uic
+rusage totiter traniter tranpoints
+
+meas tran sum_min_v min v(sum) from=2u
+meas tran sum_max_v max v(sum) from=2u
+
+* RAMP 10 ns before each rising edge, on a 1 ns grid
+linearize v(ramp)
+set tranplot = $curplot
+let points = length(v(ramp))
+let levels = vector(225) * 0
+let count = 0
+let k = 0
+while k < 225
+  let index = 2000 + (k + 1) * 1000 - 10
+  if index < points
+    let levels[k] = v(ramp)[index]
+    let count = count + 1
+  end
+  let k = k + 1
+end
+echo "ramp_samples = $&count"
+
+* period index and level, two columns
+setplot new
+let period = vector(225)
+let levels = {$tranplot}.levels
+setscale period
+wrdata levels.txt levels
+.endc
+.end

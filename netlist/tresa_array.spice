@@ -1,0 +1,135 @@
+* ---------------------------------------------------------------------------
+* tresa_array.spice    Fine and coarse unit array with dummy ring
+* ---------------------------------------------------------------------------
+
+.subckt tresa_array VREF SUM VSS VDDL F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H
+
+* Units sit on a 7 x 15 grid, named by row and column. The fine unit is at the
+* centre, the 64 coarse units fill the 5 x 13 block around it, and the outer ring
+* is dummies, plain Cu plates on VSS with no switches, so that they load
+* neither SUM nor the phase lines.
+
+* fine unit
+xu_r3c07    VREF SUM VSS F_P1 F_P1E F_P2 F_P2H tresa_unit
+
+* coarse units
+xu_r1c01    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c02    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c03    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c04    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c05    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c06    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c07    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c08    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c09    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c10    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c11    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c12    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r1c13    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c01    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c02    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c03    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c04    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c05    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c06    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c07    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c08    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c09    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c10    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c11    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c12    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r2c13    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c01    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c02    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c03    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c04    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c05    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c06    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c08    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c09    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c10    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c11    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c12    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r3c13    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c01    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c02    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c03    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c04    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c05    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c06    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c07    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c08    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c09    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c10    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c11    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c12    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r4c13    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c01    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c02    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c03    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c04    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c05    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c06    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c07    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c08    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c09    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c10    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c11    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c12    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+xu_r5c13    VREF SUM VSS C_P1 C_P1E C_P2 C_P2H tresa_unit
+
+* dummy ring
+xd_r0c00    VSS tresa_dummy
+xd_r0c01    VSS tresa_dummy
+xd_r0c02    VSS tresa_dummy
+xd_r0c03    VSS tresa_dummy
+xd_r0c04    VSS tresa_dummy
+xd_r0c05    VSS tresa_dummy
+xd_r0c06    VSS tresa_dummy
+xd_r0c07    VSS tresa_dummy
+xd_r0c08    VSS tresa_dummy
+xd_r0c09    VSS tresa_dummy
+xd_r0c10    VSS tresa_dummy
+xd_r0c11    VSS tresa_dummy
+xd_r0c12    VSS tresa_dummy
+xd_r0c13    VSS tresa_dummy
+xd_r0c14    VSS tresa_dummy
+xd_r1c00    VSS tresa_dummy
+xd_r1c14    VSS tresa_dummy
+xd_r2c00    VSS tresa_dummy
+xd_r2c14    VSS tresa_dummy
+xd_r3c00    VSS tresa_dummy
+xd_r3c14    VSS tresa_dummy
+xd_r4c00    VSS tresa_dummy
+xd_r4c14    VSS tresa_dummy
+xd_r5c00    VSS tresa_dummy
+xd_r5c14    VSS tresa_dummy
+xd_r6c00    VSS tresa_dummy
+xd_r6c01    VSS tresa_dummy
+xd_r6c02    VSS tresa_dummy
+xd_r6c03    VSS tresa_dummy
+xd_r6c04    VSS tresa_dummy
+xd_r6c05    VSS tresa_dummy
+xd_r6c06    VSS tresa_dummy
+xd_r6c07    VSS tresa_dummy
+xd_r6c08    VSS tresa_dummy
+xd_r6c09    VSS tresa_dummy
+xd_r6c10    VSS tresa_dummy
+xd_r6c11    VSS tresa_dummy
+xd_r6c12    VSS tresa_dummy
+xd_r6c13    VSS tresa_dummy
+xd_r6c14    VSS tresa_dummy
+
+* estimated wire loads
+cw_sum    SUM    VSS 80f
+cw_vref   VREF   VSS 80f
+cw_c_p1   C_P1   VSS 80f
+cw_c_p1e  C_P1E  VSS 80f
+cw_c_p2   C_P2   VSS 80f
+cw_c_p2h  C_P2H  VSS 80f
+cw_f_p1   F_P1   VSS 15f
+cw_f_p1e  F_P1E  VSS 15f
+cw_f_p2   F_P2   VSS 15f
+cw_f_p2h  F_P2H  VSS 15f
+
+.ends tresa_array
