@@ -16,7 +16,8 @@ TRESA fast pass: codes 0 644 1930 3213 4002 on channels 0 to 4
 
 * The run starts from a power-up: the latches of the phase generator and the
 * level shifters make the operating point ambiguous, so the supplies ramp in
-* 1 us from 0 V and RST_N stays low until the bias has started.
+* 1 us from 0 V. The bias settles within 0.2 us of the ramp's end, and RST_N
+* is released 2 us later.
 vdda   vdda 0 pwl(0 0 1u {vdd})
 vddl   vddl 0 pwl(0 0 1u {vdd_logic})
 vvss   vss  0 0
@@ -24,10 +25,10 @@ vvss   vss  0 0
 vref_s vref_s 0 pwl(0 0 1u 0.3)
 rref   vref_s vref 1k
 
-* ph1 while CLK is high; the first edge after reset is the fall at 12.5 us
+* ph1 while CLK is high; the first edge after reset is the fall at 3.5 us
 vclk   clk_s 0 pulse(0 {vdd_logic} 0 2n 2n 498n 1u)
 rclk   clk_s clk 100
-vrst   rst_s 0 pwl(0 0 12.25u 0 12.252u {vdd_logic})
+vrst   rst_s 0 pwl(0 0 3.25u 0 3.252u {vdd_logic})
 rrst   rst_s rst_n 1k
 
 * ---------------------------------------------------------------------------
@@ -169,40 +170,54 @@ xload7 vss vout7 vss vss sg13_hv_nmos w=1u l=1u
 * Run and figures
 * ---------------------------------------------------------------------------
 
-* Tolerances: those of the configuration, a 20 ns largest time step, and
-* trtol 7. XSPICE would cut trtol to 1 because of the sequencer's bridges,
+* Tolerances: reltol 1e-4 from the configuration, a 20 ns largest time step,
+* and trtol 7. XSPICE would cut trtol to 1 because of the sequencer's bridges,
 * which triples the run time.
+* KLU and a looser abstol each made runs stop with a time step too small at
+* VREF, so the default solver and tolerances stay.
+
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(rst_n) v(xtop.selq4) v(xtop.sum) v(xtop.ramp) v(vdda) v(vddl) i(vdda) i(vddl)
+save v(clk) v(rst_n) v(xtop.xdemux.gate4) v(xtop.rsth) v(xtop.sum) v(xtop.ramp) v(vdda) v(vddl) i(vdda) i(vddl)
 save v(xtop.xcore.xarray.xu_r3c07.top) v(xtop.xcore.xarray.xu_r1c01.top)
 save v(vout0) v(vout1) v(vout2) v(vout3) v(vout4)
-tran 2n 128u 0 20n uic
+tran 2n 118u 0 20n uic
 
-meas tran t_first when v(clk)=0.6 fall=1 td=12.3u
-meas tran t_end when v(xtop.selq4)=0.6 fall=1 td=13u
+* Times on the switch gates, at half of their own swing
+meas tran vddl_v find v(vddl) at=3u
+meas tran vdda_v find v(vdda) at=3u
+let half_vddl = vddl_v / 2
+let half_vdda = vdda_v / 2
+meas tran t_first when v(clk)=half_vddl fall=1 td=3.3u
+meas tran t_end when v(xtop.xdemux.gate4)=half_vdda fall=1 td=4u
 let cycles = (t_end - t_first) / 1e-6
 print cycles
+
+* The reset of the next pass must not close before the last gate has opened
+meas tran t_reset when v(xtop.rsth)=half_vdda rise=1 td=$&t_end
+let gate_reset_gap_ns = (t_reset - t_end) / 1e-9
+print gate_reset_gap_ns
 
 let supply_power = -v(vdda) * i(vdda) - v(vddl) * i(vddl)
 meas tran power_w avg supply_power from=$&t_first to=$&t_end
 let power_uw = power_w * 1e6
 print power_uw
 
-* SUM excursion, and the highest top-plate level that the lv switches see
-meas tran sum_min_v min v(xtop.sum) from=$&t_first to=$&t_end
-meas tran sum_max_v max v(xtop.sum) from=$&t_first to=$&t_end
-meas tran top_fine_max max v(xtop.xcore.xarray.xu_r3c07.top) from=$&t_first to=$&t_end
-meas tran top_coarse_max max v(xtop.xcore.xarray.xu_r1c01.top) from=$&t_first to=$&t_end
+* SUM excursion, and the highest top-plate level that the lv switches see,
+* up to the end of the run, which takes in the reset after code 4002
+meas tran sum_min_v min v(xtop.sum) from=$&t_first
+meas tran sum_max_v max v(xtop.sum) from=$&t_first
+meas tran top_fine_max max v(xtop.xcore.xarray.xu_r3c07.top) from=$&t_first
+meas tran top_coarse_max max v(xtop.xcore.xarray.xu_r1c01.top) from=$&t_first
 let lv_max_v = top_fine_max
 if top_coarse_max > lv_max_v
   let lv_max_v = top_coarse_max
 end
 print lv_max_v
 
-* held levels after the last gate has opened
-let t_held = t_end + 2e-6
+* held levels after the last gate has opened, before the next pass begins
+let t_held = t_end + 500e-9
 meas tran held0 find v(vout0) at=$&t_held
 meas tran held1 find v(vout1) at=$&t_held
 meas tran held2 find v(vout2) at=$&t_held

@@ -3,11 +3,11 @@
 * ramp.sp    Integrator ramp sampled once a period
 * ---------------------------------------------------------------------------
 
-* Tolerances: reltol=1e-4 from the configuration, maximum time step 20 ns.
+* Tolerances: reltol 1e-4 from the configuration, abstol 1e-10, chgtol 1e-13,
+* trtol 7 and a maximum time step of 20 ns.
 
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
-.include $ROOT/netlist/tresa_demux.spice
 
 * supplies and reference, ramped from 0 V so that the run starts with uic
 vdda   VDDA 0 pwl(0 0 100n {vdd})
@@ -20,13 +20,13 @@ vclk   CLK_SRC 0 pulse(0 {vdd_logic} 2u 1n 1n 499n 1u)
 rclk   CLK_SRC CLK 100
 
 * controls change 5 ns after the falling edge before their period
-* periods 0, 1 and 66 reset, 2 to 65 fine, 67 to 98 coarse, 99 to 130 fine,
-* 131 to 160 coarse and 161 to 224 fine
-vrst   RST_SRC 0 pwl(0 {vdd_logic} 3.505u {vdd_logic} 3.507u 0 67.505u 0 67.507u {vdd_logic} 68.505u {vdd_logic} 68.507u 0)
-vfine  FINE_SRC 0 pwl(0 0 3.505u 0 3.507u {vdd_logic} 67.505u {vdd_logic} 67.507u 0 100.505u 0 100.507u {vdd_logic}
-+ 132.505u {vdd_logic} 132.507u 0 162.505u 0 162.507u {vdd_logic})
-vcoar  COARSE_SRC 0 pwl(0 0 68.505u 0 68.507u {vdd_logic} 100.505u {vdd_logic} 100.507u 0 132.505u 0 132.507u {vdd_logic}
-+ 162.505u {vdd_logic} 162.507u 0)
+* periods 0 and 1 reset, 2 to 34 fine, 35 to 65 coarse, 66 to 97 fine,
+* 98 to 128 coarse and 129 to 160 fine
+vrst   RST_SRC 0 pwl(0 {vdd_logic} 3.505u {vdd_logic} 3.507u 0)
+vfine  FINE_SRC 0 pwl(0 0 3.505u 0 3.507u {vdd_logic} 36.505u {vdd_logic} 36.507u 0 67.505u 0 67.507u {vdd_logic}
++ 99.505u {vdd_logic} 99.507u 0 130.505u 0 130.507u {vdd_logic})
+vcoar  COARSE_SRC 0 pwl(0 0 36.505u 0 36.507u {vdd_logic} 67.505u {vdd_logic} 67.507u 0 99.505u 0 99.507u {vdd_logic}
++ 130.505u {vdd_logic} 130.507u 0)
 rrst   RST_SRC    RST    100
 rfine  FINE_SRC   FINE   100
 rcoar  COARSE_SRC COARSE 100
@@ -39,16 +39,33 @@ xlsf   F_P2HL F_P2H F_P2HB VDDL VDDA 0 tresa_ls
 xlsc   C_P2HL C_P2H C_P2HB VDDL VDDA 0 tresa_ls
 xlsr   RSTHL  RSTH  RSTHB  VDDL VDDA 0 tresa_ls
 
-* core, bias, and the demultiplexer with every gate open
+* core and bias
 xcore  VDDA VDDL 0 VREF IB SUM RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core
 xbias  VDDA 0 IB tresa_bias
-xdemux RAMP SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQ7
-+      VOUT0 VOUT1 VOUT2 VOUT3 VOUT4 VOUT5 VOUT6 VOUT7 VDDL VDDA 0 tresa_demux
+
+* RAMP drives the eight holds of the demultiplexer, every gate open. Their
+* level shifters would sit still at the rails for the whole run, so the gates
+* are tied there instead, which saves a sixth of the devices.
+xhold0 RAMP VOUT0 0 VDDA VDDA 0 tresa_hold
+xhold1 RAMP VOUT1 0 VDDA VDDA 0 tresa_hold
+xhold2 RAMP VOUT2 0 VDDA VDDA 0 tresa_hold
+xhold3 RAMP VOUT3 0 VDDA VDDA 0 tresa_hold
+xhold4 RAMP VOUT4 0 VDDA VDDA 0 tresa_hold
+xhold5 RAMP VOUT5 0 VDDA VDDA 0 tresa_hold
+xhold6 RAMP VOUT6 0 VDDA VDDA 0 tresa_hold
+xhold7 RAMP VOUT7 0 VDDA VDDA 0 tresa_hold
+cw_demux RAMP 0 100f
+
+* The default solver stays: KLU stopped runs with a time step too small at
+* VREF. The looser abstol and chgtol cut the run time by a third, and moved
+* the fine step by 0.002 LSB and the coarse error by 0.06 LSB against the
+* defaults.
+.option abstol=1e-10 chgtol=1e-13
 
 .control
 set num_threads=1
 save ramp sum
-tran 1n 227.1u 0 20n uic
+tran 1n 163.1u 0 20n uic
 rusage totiter traniter tranpoints
 
 meas tran sum_min_v min v(sum) from=2u
@@ -58,10 +75,10 @@ meas tran sum_max_v max v(sum) from=2u
 linearize v(ramp)
 set tranplot = $curplot
 let points = length(v(ramp))
-let levels = vector(225) * 0
+let levels = vector(161) * 0
 let count = 0
 let k = 0
-while k < 225
+while k < 161
   let index = 2000 + (k + 1) * 1000 - 10
   if index < points
     let levels[k] = v(ramp)[index]
@@ -73,7 +90,7 @@ echo "ramp_samples = $&count"
 
 * period index and level, two columns
 setplot new
-let period = vector(225)
+let period = vector(161)
 let levels = {$tranplot}.levels
 setscale period
 wrdata levels.txt levels

@@ -53,3 +53,67 @@ phase generator and of the level shifters leave the operating point ambiguous,
 and gmin and source stepping both failed. The bench now starts from a 1 us
 power-up ramp of both supplies with ``uic`` and releases RST_N after 12 us,
 as a chip would start.
+
+7. Coarse step short of 64 fine steps
+=====================================
+
+The coarse step falls short of 64 fine steps by more than the specification's
+1 LSB at tt on the schematic. The cause is not settled. Three attempts are
+recorded, each with a short deck of 10 periods (four fine steps after a reset,
+then coarse steps), the real bias and the demultiplexer with open gates:
+
+1. The SUM switch of the unit was narrowed from 0.5 um to 0.3 um, since its
+   channel charge was the first suspect. The error went from -2.42 LSB to
+   -1.34 LSB (then -1.48 LSB with the present cells), and the switch stays at
+   0.3 um.
+2. F_P2H was loaded with a 90 fF MIM so that its edge would match the slower
+   edge of C_P2H. The fine step grew and the error went to -2.68 LSB, so the
+   load was removed. Edge rate of the SUM switch gates is not the cause.
+3. The VREF decoupling was raised from 1.35 pF to 5.4 pF, in case the charge
+   that 64 ph1e switches dump on VREF was sampled unevenly onto the plates.
+   The error stayed at -1.51 LSB, so that is not the cause either. A 13.5 pF
+   trial stopped with a time step too small at VREF.
+
+The row coarse_step stays in ``signoff/pending`` with its best figure.
+
+8. Phase generator runs that took too long
+==========================================
+
+The first phase_gaps deck ran for 11 minutes for 5.6 us, because ``tran
+0.1n`` also set the largest time step to 0.1 ns. The benches now give the
+largest step (20 ns) explicitly.
+
+9. Reset charge in the first step
+=================================
+
+Every short ramp showed a first step after reset of 1.5 to 1.7 LSB. The reset
+switch opens at the start of the first stepping period, so its channel charge
+lands in that step. This is an offset of the code-0 level, which every error
+is taken against, so the bottom DNL window starts one step after the reset.
+
+10. OTA bias start-up
+=====================
+
+The first start-up pull-up of tresa_bias (L = 20 um) drew 2.3 uA for good. It
+was lengthened to 100 um, which draws 0.46 uA with an unchanged start-up. The
+start-up release transistor was at first too weak (2/2 um) to switch the
+start-up off, and the bias ran 2.4 times high. It is now 8/2 um.
+
+11. Open holds in AC benches
+============================
+
+A hold whose gate is open floats at DC, so the operating point of ota_loop
+and noise failed and ngspice fell back to a transient operating point, which
+put RAMP at 0.3 V in every case. Each hold in those two benches gets a 1 GOhm
+bleed to RAMP, which moves nothing above 1 Hz, and the DC level of RAMP is set
+by a source behind a 1 GH inductor, which closes the loop at DC only.
+
+12. Simulation cost
+===================
+
+The first whole-circuit run cost about 16 s of CPU per clock period, four
+times the budget. XSPICE had cut trtol to 1 because of the sequencer's
+bridges (``set xtrtol=7`` restores it), the default solver spent a quarter of
+the time factoring (KLU fixed that), and 40 dummy units carried switches
+onto SUM (they are now bare plates on VSS). Nine tenths of what remains is
+device evaluation of about 900 PSP transistors.

@@ -4,24 +4,30 @@
 
 """Figures of the ramp bench from RAMP sampled at the end of each period.
 
-The bench runs 225 periods (RAMP sampled at the end of period k):
+The bench runs 161 periods (RAMP sampled at the end of period k):
   0, 1       reset
-  2 - 65     64 fine steps from code 0
-  66         reset
-  67         one coarse step from code 0
-  68 - 98    31 coarse steps, to code 2048
-  99 - 130   32 fine steps
-  131 - 159  29 coarse steps
-  160        the top coarse step, to code 4000
-  161 - 224  64 fine steps
+  2 - 34     33 fine steps from code 0
+  35         the bottom coarse step, from code 33
+  36 - 65    30 coarse steps
+  66 - 97    32 fine steps, from code 2017
+  98 - 127   30 coarse steps
+  128        the top coarse step, from code 3969
+  129 - 160  32 fine steps, to code 4065
+
+The reset switch opens at the start of period 2, so the step into period 2
+carries its charge. That is an offset of the code-0 level, not a step size,
+and the bottom DNL window starts one step later. Every fine step comes from
+the same unit, so a coarse step is compared with 64 times the mean fine step
+of the window beside it.
 """
 
 import sys
 
 from levels import LevelError, main, read_table
 
-PERIODS = 225
-DNL_WINDOWS = {"bottom": range(2, 34), "middle": range(99, 131), "top": range(161, 193)}
+PERIODS = 161
+DNL_WINDOWS = {"bottom": range(3, 35), "middle": range(66, 98), "top": range(129, 161)}
+COARSE_STEPS = {"bottom": 35, "top": 128}
 
 
 def fine_steps(levels, periods):
@@ -37,16 +43,13 @@ def figures(levels):
         raise LevelError(f"the mean fine step is {mean:.3g} V: RAMP does not rise")
     dnl = max(abs(step / mean - 1) for step in steps)
 
-    coarse_bottom = levels[67] - levels[66]
-    fine_bottom = levels[65] - levels[1]
-    coarse_top = levels[160] - levels[159]
-    fine_top = levels[224] - levels[160]
-
     result = [("dnl_lsb", dnl)]
     result += [(f"dnl_{name}_lsb", max(abs(step / mean - 1) for step in window)) for name, window in windows.items()]
     result += [("mean_step_uv", mean * 1e6)]
-    result += [("coarse_err_lsb", (coarse_bottom - fine_bottom) / mean)]
-    result += [("coarse_err_lsb", (coarse_top - fine_top) / mean)]
+    for name, period in COARSE_STEPS.items():
+        window = windows[name]
+        coarse = levels[period] - levels[period - 1]
+        result += [("coarse_err_lsb", (coarse - 64 * sum(window) / len(window)) / mean)]
     return result
 
 

@@ -21,15 +21,16 @@ LSB = 586e-6
 
 
 def ideal_ramp(step=LSB, coarse=64 * LSB):
-    """Levels of the ramp bench's 225 periods for exact steps."""
+    """Levels of the ramp bench's 161 periods for exact steps."""
+    coarse_periods = set(range(35, 66)) | set(range(98, 129))
     levels, level = {}, 0.3
     for k in range(ramp_post.PERIODS):
-        if k in (0, 1, 66):
+        if k in (0, 1):
             level = 0.3
-        elif 2 <= k <= 65 or 99 <= k <= 130 or k >= 161:
-            level += step
-        else:
+        elif k in coarse_periods:
             level += coarse
+        else:
+            level += step
         levels[k] = level
     return levels
 
@@ -65,7 +66,7 @@ class RampTest(unittest.TestCase):
     def test_one_wide_step_in_each_order(self):
         # 0.4 LSB wider step at the bottom and 0.2 LSB at the top, then swapped
         for first, second in ((0.4, 0.2), (0.2, 0.4)):
-            levels = shift_from(shift_from(ideal_ramp(), 10, first * LSB), 170, second * LSB)
+            levels = shift_from(shift_from(ideal_ramp(), 10, first * LSB), 140, second * LSB)
             mean = LSB * (1 + (first + second) / 96)
             expected = max(abs((1 + first) * LSB / mean - 1), abs((1 + second) * LSB / mean - 1))
             figures = as_dict(ramp_post.figures(levels))
@@ -74,11 +75,29 @@ class RampTest(unittest.TestCase):
 
     def test_coarse_error_sign_and_place(self):
         # The bottom coarse step 0.7 LSB short, the top one 0.5 LSB long
-        levels = shift_from(ideal_ramp(), 67, -0.7 * LSB)
-        levels = shift_from(levels, 160, 0.5 * LSB)
+        levels = shift_from(ideal_ramp(), 35, -0.7 * LSB)
+        levels = shift_from(levels, 128, 0.5 * LSB)
         bottom, top = as_dict(ramp_post.figures(levels))["coarse_err_lsb"]
         self.assertAlmostEqual(bottom, -0.7, places=9)
         self.assertAlmostEqual(top, 0.5, places=9)
+
+    def test_first_step_after_reset_is_not_a_dnl_step(self):
+        levels = shift_from(ideal_ramp(), 2, 0.8 * LSB)
+        figures = as_dict(ramp_post.figures(levels))
+        self.assertAlmostEqual(figures["dnl_lsb"][0], 0, places=9)
+        for value in figures["coarse_err_lsb"]:
+            self.assertAlmostEqual(value, 0, places=9)
+
+    def test_coarse_error_follows_its_own_window(self):
+        # Fine steps 1 % wider in the top window only: the top coarse step is
+        # then 0.64 LSB short of 64 of them, the bottom one is exact
+        levels = ideal_ramp()
+        for k in range(129, 161):
+            levels = shift_from(levels, k, 0.01 * LSB)
+        mean = LSB * (1 + 0.01 / 3)
+        bottom, top = as_dict(ramp_post.figures(levels))["coarse_err_lsb"]
+        self.assertAlmostEqual(bottom, 0, places=9)
+        self.assertAlmostEqual(top, -0.64 * LSB / mean, places=9)
 
     def test_coarse_step_of_double_size_is_64_lsb_off(self):
         bottom, top = as_dict(ramp_post.figures(ideal_ramp(coarse=128 * LSB)))["coarse_err_lsb"]
