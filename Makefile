@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 COSIM    := build/rtl/tresa_seq_cosim.vvp
 SIM_DIR  := build/signoff/tresa.sim
 
-.PHONY: all netlists rtl fastpass fastpass-high test unit seq signoff clean
+.PHONY: all netlists rtl fastpass fastpass-high fault-fastpass test unit seq signoff clean
 
 all: netlists rtl fastpass
 
@@ -41,6 +41,20 @@ fastpass: netlists rtl
 fastpass-high: netlists rtl
 	signoff sim signoff/tresa.toml fastpass --corner tt --at hold_start=2.7
 	@cat $(SIM_DIR).fastpass/spec/fastpass/*/held.txt
+
+# The planted circuit fault, patched into a copy and run at typical, must make
+# fast_pass_error_tt fail. It takes about 40 minutes alone, and signoff plants
+# faults after every other check, so it runs here and not in CI.
+FAULT := tests/faults/hold_resistor_unit_slip.patch
+
+fault-fastpass: netlists rtl
+	rm -rf build/fault && mkdir -p build/fault
+	git ls-files | tar -cf - -T - | tar -xf - -C build/fault
+	cd build/fault && patch -p1 < $(FAULT) && $(MAKE) netlists rtl
+	cd build/fault && signoff sim signoff/tresa.toml fastpass --corner tt | tee fault.log
+	@if grep -q 'row fast_pass_error_tt, met' build/fault/fault.log; then \
+	  echo "the planted fault was not caught"; exit 1; \
+	else echo "the planted fault was caught"; fi
 
 # ---------------------------------------------------------------------------
 # Checks

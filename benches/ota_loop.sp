@@ -30,7 +30,8 @@ cw_ib    IB    VSS 20f
 .subckt loop_body VDDA VDDL VSS REF SUM OA RAMP NF1 NF1E NF2 NF2H NC1 NC1E NC2 NC2H NRST NSEL
 xbias  VDDA VSS IB  tresa_bias
 xcore  VDDA VDDL VSS VREF IB SUM OA RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH  core_opened
-xdemux RAMP SEL0 VSS VSS VSS VSS VSS VSS VSS
+* the select latches stand open, as they are in ph1
+xdemux RAMP SEL0 VSS VSS VSS VSS VSS VSS VSS VDDL
 +      VOUT0 VOUT1 VOUT2 VOUT3 VOUT4 VOUT5 VOUT6 VOUT7 VDDL VDDA VSS  tresa_demux
 
 * estimated wire load of RAMP to the demultiplexer

@@ -27,9 +27,11 @@ rfine  FINE_SRC   FINE   100
 rcoar  COARSE_SRC COARSE 100
 
 * phase generator and level shifters
-xphase CLK FINE COARSE RST 0 0 0 0 0 0 0 0 F_P2H C_P2H
-+      F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HL C_P2HL RSTHL
-+      SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQ7 VDDL 0 tresa_phase
+xphase CLK FINE COARSE RST F_P2H C_P2H
++      F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HL C_P2HL RSTHL LATCH VDDL 0 tresa_phase
+* the eight select latches of the demultiplexer, as their gate capacitance
+* and wire
+clatch LATCH 0 60f
 xlsf   F_P2HL F_P2H F_P2HB VDDL VDDA 0 tresa_ls
 xlsc   C_P2HL C_P2H C_P2HB VDDL VDDA 0 tresa_ls
 xlsr   RSTHL  RSTH  RSTHB  VDDL VDDA 0 tresa_ls

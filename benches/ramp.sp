@@ -3,8 +3,9 @@
 * ramp.sp    Integrator ramp sampled once a period
 * ---------------------------------------------------------------------------
 
-* Tolerances: reltol 1e-4 from the configuration, abstol 1e-10, chgtol 1e-13,
-* trtol 7 and a maximum time step of 20 ns.
+* Tolerances: reltol 1e-4 and trtol 20 from the configuration, and a maximum
+* time step of 20 ns. Against trtol 7 the fine steps moved by less than
+* 0.2 uV.
 
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
@@ -32,9 +33,11 @@ rfine  FINE_SRC   FINE   100
 rcoar  COARSE_SRC COARSE 100
 
 * phase generator and level shifters
-xphase CLK FINE COARSE RST 0 0 0 0 0 0 0 0 F_P2H C_P2H
-+      F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HL C_P2HL RSTHL
-+      SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQ7 VDDL 0 tresa_phase
+xphase CLK FINE COARSE RST F_P2H C_P2H
++      F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HL C_P2HL RSTHL LATCH VDDL 0 tresa_phase
+* the eight select latches of the demultiplexer, as their gate capacitance
+* and wire, since their inputs stand still in this bench
+clatch LATCH 0 60f
 xlsf   F_P2HL F_P2H F_P2HB VDDL VDDA 0 tresa_ls
 xlsc   C_P2HL C_P2H C_P2HB VDDL VDDA 0 tresa_ls
 xlsr   RSTHL  RSTH  RSTHB  VDDL VDDA 0 tresa_ls
@@ -56,11 +59,8 @@ xhold6 RAMP VOUT6 0 VDDA VDDA 0 tresa_hold
 xhold7 RAMP VOUT7 0 VDDA VDDA 0 tresa_hold
 cw_demux RAMP 0 100f
 
-* The default solver stays: KLU stopped runs with a time step too small at
-* VREF. The looser abstol and chgtol cut the run time by a third, and moved
-* the fine step by 0.002 LSB and the coarse error by 0.06 LSB against the
-* defaults.
-.option abstol=1e-10 chgtol=1e-13
+* The default solver and tolerances stay. KLU, and apart from it a looser
+* abstol of 1e-10, each stopped runs with a time step too small at VREF.
 
 .control
 set num_threads=1

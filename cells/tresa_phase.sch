@@ -99,38 +99,6 @@ C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1200 600 0 0 {name=xlrst VDD=VDDL VSS=VSS 
 C {lab_pin.sym} 1110 620 0 0 {name=l63 lab=RST}
 C {lab_pin.sym} 1110 580 0 0 {name=l64 lab=LATCH}
 C {lab_pin.sym} 1290 580 0 0 {name=l65 lab=RSTHL}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1500 600 0 0 {name=xlsel0 VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1410 620 0 0 {name=l66 lab=SEL0}
-C {lab_pin.sym} 1410 580 0 0 {name=l67 lab=LATCH}
-C {lab_pin.sym} 1590 580 0 0 {name=l68 lab=SELQ0}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1800 600 0 0 {name=xlsel1 VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1710 620 0 0 {name=l69 lab=SEL1}
-C {lab_pin.sym} 1710 580 0 0 {name=l70 lab=LATCH}
-C {lab_pin.sym} 1890 580 0 0 {name=l71 lab=SELQ1}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 2100 600 0 0 {name=xlsel2 VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2010 620 0 0 {name=l72 lab=SEL2}
-C {lab_pin.sym} 2010 580 0 0 {name=l73 lab=LATCH}
-C {lab_pin.sym} 2190 580 0 0 {name=l74 lab=SELQ2}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 2400 600 0 0 {name=xlsel3 VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2310 620 0 0 {name=l75 lab=SEL3}
-C {lab_pin.sym} 2310 580 0 0 {name=l76 lab=LATCH}
-C {lab_pin.sym} 2490 580 0 0 {name=l77 lab=SELQ3}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 300 900 0 0 {name=xlsel4 VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 210 920 0 0 {name=l78 lab=SEL4}
-C {lab_pin.sym} 210 880 0 0 {name=l79 lab=LATCH}
-C {lab_pin.sym} 390 880 0 0 {name=l80 lab=SELQ4}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 600 900 0 0 {name=xlsel5 VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 510 920 0 0 {name=l81 lab=SEL5}
-C {lab_pin.sym} 510 880 0 0 {name=l82 lab=LATCH}
-C {lab_pin.sym} 690 880 0 0 {name=l83 lab=SELQ5}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 900 900 0 0 {name=xlsel6 VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 810 920 0 0 {name=l84 lab=SEL6}
-C {lab_pin.sym} 810 880 0 0 {name=l85 lab=LATCH}
-C {lab_pin.sym} 990 880 0 0 {name=l86 lab=SELQ6}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1200 900 0 0 {name=xlsel7 VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1110 920 0 0 {name=l87 lab=SEL7}
-C {lab_pin.sym} 1110 880 0 0 {name=l88 lab=LATCH}
-C {lab_pin.sym} 1290 880 0 0 {name=l89 lab=SELQ7}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 900 0 0 {name=xfp1 VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1440 880 0 0 {name=l90 lab=PH1B}
 C {lab_pin.sym} 1440 920 0 0 {name=l91 lab=SF}
@@ -199,14 +167,6 @@ C {ipin.sym} -400 30 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -400 60 0 0 {name=p2 lab=FINE}
 C {ipin.sym} -400 90 0 0 {name=p3 lab=COARSE}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=RST}
-C {ipin.sym} -400 150 0 0 {name=p5 lab=SEL0}
-C {ipin.sym} -400 180 0 0 {name=p6 lab=SEL1}
-C {ipin.sym} -400 210 0 0 {name=p7 lab=SEL2}
-C {ipin.sym} -400 240 0 0 {name=p8 lab=SEL3}
-C {ipin.sym} -400 270 0 0 {name=p9 lab=SEL4}
-C {ipin.sym} -400 300 0 0 {name=p10 lab=SEL5}
-C {ipin.sym} -400 330 0 0 {name=p11 lab=SEL6}
-C {ipin.sym} -400 360 0 0 {name=p12 lab=SEL7}
 C {ipin.sym} -400 390 0 0 {name=p13 lab=F_P2H}
 C {ipin.sym} -400 420 0 0 {name=p14 lab=C_P2H}
 C {opin.sym} -400 450 0 0 {name=p15 lab=F_P1}
@@ -218,13 +178,6 @@ C {opin.sym} -400 600 0 0 {name=p20 lab=C_P2}
 C {opin.sym} -400 630 0 0 {name=p21 lab=F_P2HL}
 C {opin.sym} -400 660 0 0 {name=p22 lab=C_P2HL}
 C {opin.sym} -400 690 0 0 {name=p23 lab=RSTHL}
-C {opin.sym} -400 720 0 0 {name=p24 lab=SELQ0}
-C {opin.sym} -400 750 0 0 {name=p25 lab=SELQ1}
-C {opin.sym} -400 780 0 0 {name=p26 lab=SELQ2}
-C {opin.sym} -400 810 0 0 {name=p27 lab=SELQ3}
-C {opin.sym} -400 840 0 0 {name=p28 lab=SELQ4}
-C {opin.sym} -400 870 0 0 {name=p29 lab=SELQ5}
-C {opin.sym} -400 900 0 0 {name=p30 lab=SELQ6}
-C {opin.sym} -400 930 0 0 {name=p31 lab=SELQ7}
+C {opin.sym} -400 720 0 0 {name=p24 lab=LATCH}
 C {iopin.sym} -400 960 0 0 {name=p32 lab=VDDL}
 C {iopin.sym} -400 990 0 0 {name=p33 lab=VSS}

@@ -31,7 +31,6 @@ def netlist():
     codes = [f"CODE{c}_{b}" for c in range(CHANNELS) for b in range(CODE_BITS)]
     outputs = [f"VOUT{i}" for i in range(CHANNELS)]
     selects = [f"SEL{i}" for i in range(CHANNELS)]
-    latched = [f"SELQ{i}" for i in range(CHANNELS)]
 
     # d_cosim ports of tresa_seq_cosim: control, four code pairs, outputs
     control = ["clk_d", "rst_n_d", "mode_d"] + [f"en_d{i}" for i in range(CHANNELS)]
@@ -55,14 +54,14 @@ def netlist():
         "",
         "xbias   VDDA VSS IB tresa_bias",
         wrap("xcore   VDDA VDDL VSS VREF IB SUM RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core"),
-        wrap(" ".join(["xdemux  RAMP", *latched, *outputs, "VDDL VDDA VSS tresa_demux"])),
+        wrap(" ".join(["xdemux  RAMP", *selects, "LATCH", *outputs, "VDDL VDDA VSS tresa_demux"])),
         "",
         "* ---------------------------------------------------------------------------",
         "* Phases and level shifters",
         "* ---------------------------------------------------------------------------",
         "",
-        wrap(" ".join(["xphase  CLK FINE COARSE RST", *selects, "F_P2H C_P2H F_P1 F_P1E F_P2 C_P1 C_P1E C_P2",
-                       "F_P2HL C_P2HL RSTHL", *latched, "VDDL VSS tresa_phase"])),
+        wrap("xphase  CLK FINE COARSE RST F_P2H C_P2H F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HL C_P2HL RSTHL LATCH "
+             "VDDL VSS tresa_phase"),
         "xls_f   F_P2HL F_P2H ls_f_b VDDL VDDA VSS tresa_ls",
         "xls_c   C_P2HL C_P2H ls_c_b VDDL VDDA VSS tresa_ls",
         "xls_r   RSTHL  RSTH  ls_r_b VDDL VDDA VSS tresa_ls",
