@@ -170,15 +170,15 @@ xload7 vss vout7 vss vss sg13_hv_nmos w=1u l=1u
 * Run and figures
 * ---------------------------------------------------------------------------
 
-* Tolerances: reltol 1e-4 and trtol 20 from the configuration, and a 20 ns
-* largest time step. XSPICE would cut trtol to 1 because of the sequencer's
-* bridges, which triples the run time, so xtrtol sets it back.
-* KLU and a looser abstol each made runs stop with a time step too small at
-* VREF, so the default solver and tolerances stay.
+* Tolerances: reltol 1e-4 from the configuration, trtol 7 and a 20 ns largest
+* time step. XSPICE would cut trtol to 1 because of the sequencer's bridges,
+* which triples the run time, so xtrtol sets it back to its default.
+* KLU, a looser abstol or reltol, and trtol 20 each made runs stop with a
+* time step too small at VREF, so the default solver and tolerances stay.
 
 .control
 set num_threads=1
-set xtrtol=20
+set xtrtol=7
 save v(clk) v(rst_n) v(xtop.xdemux.gate4) v(xtop.rsth) v(xtop.sum) v(xtop.ramp) v(vdda) v(vddl) i(vdda) i(vddl)
 save v(xtop.xcore.xarray.xu_r3c07.top) v(xtop.xcore.xarray.xu_r1c01.top)
 save v(vout0) v(vout1) v(vout2) v(vout3) v(vout4)

@@ -3,9 +3,8 @@
 * ramp.sp    Integrator ramp sampled once a period
 * ---------------------------------------------------------------------------
 
-* Tolerances: reltol 1e-4 and trtol 20 from the configuration, and a maximum
-* time step of 20 ns. Against trtol 7 the fine steps moved by less than
-* 0.2 uV.
+* Tolerances: reltol 1e-4 from the configuration, trtol 7 and a maximum time
+* step of 20 ns.
 
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
@@ -59,8 +58,8 @@ xhold6 RAMP VOUT6 0 VDDA VDDA 0 tresa_hold
 xhold7 RAMP VOUT7 0 VDDA VDDA 0 tresa_hold
 cw_demux RAMP 0 100f
 
-* The default solver and tolerances stay. KLU, and apart from it a looser
-* abstol of 1e-10, each stopped runs with a time step too small at VREF.
+* The default solver and tolerances stay. KLU, a looser abstol or reltol, and
+* trtol 20 each stopped runs with a time step too small at VREF.
 
 .control
 set num_threads=1

@@ -113,7 +113,34 @@ by a source behind a 1 GH inductor, which closes the loop at DC only.
 
 The first whole-circuit run cost about 16 s of CPU per clock period, four
 times the budget. XSPICE had cut trtol to 1 because of the sequencer's
-bridges (``set xtrtol=7`` restores it), the default solver spent a quarter of
-the time factoring (KLU fixed that), and 40 dummy units carried switches
+bridges (``set xtrtol`` restores it), and 40 dummy units carried switches
 onto SUM (they are now bare plates on VSS). Nine tenths of what remains is
-device evaluation of about 900 PSP transistors.
+device evaluation of about 900 PSP transistors. The ramp bench was cut from
+225 to 161 periods, and it loads RAMP with the eight holds alone, because
+the select latches (moved from tresa_phase into tresa_demux for this) and
+the level shifters of the demultiplexer stand still through that run.
+
+13. Time step too small at VREF
+===============================
+
+KLU factored the matrix several times faster than the default solver, but
+runs with it stopped with "timestep too small" at VREF, at F_P1 or inside the
+phase generator, at slow_cold, fast_hot and in most mismatch samples. A
+looser abstol (1e-10) or reltol (3e-4 and 1e-3) did the same with the default
+solver, in the power-up of fastpass and in ramp runs, and so did trtol 20 in
+the first CI run (slow_cold and three mismatch samples). A larger Newton
+iteration limit (itl4 = 100) did not move the stop, so the time step is cut
+by the truncation error, not by Newton. The same 10-period deck that stopped
+with KLU ran through with the default solver. Every MIM device of the kit
+carries a 55 mOhm series resistor, which makes VREF and the plate nodes very
+stiff, and that is the likely cause, though it is not shown. The configuration
+keeps the default solver, reltol 1e-4 and trtol 7, with itl4 = 100.
+
+14. Planted fault too slow for CI
+=================================
+
+signoff plants a fault only after every other check has ended, so a planted
+fault on fast_pass_error_tt adds one whole fastpass run of about 40 minutes
+after the spec runs of about 70 minutes. That would take CI close to its
+limit of 120 minutes. The fault runs as ``make fault-fastpass`` on a copy
+instead, and its result is kept in the run record.
