@@ -52,9 +52,9 @@ fault-fastpass: netlists rtl
 	git ls-files | tar -cf - -T - | tar -xf - -C build/fault
 	cd build/fault && patch -p1 < $(FAULT) && $(MAKE) netlists rtl
 	cd build/fault && signoff sim signoff/tresa.toml fastpass --corner tt | tee fault.log
-	@if grep -q 'row fast_pass_error_tt, met' build/fault/fault.log; then \
-	  echo "the planted fault was not caught"; exit 1; \
-	else echo "the planted fault was caught"; fi
+	@if grep -q '^row fast_pass_error_tt, missed' build/fault/fault.log; then \
+	  echo "the planted fault was caught"; \
+	else echo "the planted fault was not caught (met, or the run did not finish)"; exit 1; fi
 
 # ---------------------------------------------------------------------------
 # Checks
