@@ -77,7 +77,7 @@ rbleed7 vout7 ramp 1g noisy=0
 * Resistor noise check
 * ---------------------------------------------------------------------------
 * A 30 kOhm rppd into 1 pF must show kT/C, 64 uV at 27 C.
-xrcheck rcheck 0 0 rppd w=0.5e-6 l=124e-6 m=1 b=0
+xrcheck rcheck 0 0 rppd w=0.5e-6 l=124e-6 b=0
 ccheck  rcheck 0 1p
 
 .control

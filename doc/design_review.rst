@@ -36,8 +36,9 @@ which would carry the test does not exist yet, and the finding stands in
      - R_h of about 30 kOhm in each hold, a class-AB OTA output of at least
        120 uA and a two-period dwell with the ramp parked.
      - Rows fast_pass_error_tt and fast_pass_error (holds start at 0 V).
-       ``make fastpass-high`` starts from 2.7 V and is recorded in the run
-       record. fastpass prints sum_min_v and sum_max_v.
+       ``make fastpass-high`` starts from 2.7 V. fastpass prints sum_min_v
+       and sum_max_v. The whole-circuit runs do not finish yet (run record,
+       section 3).
    * - equal-codes
      - Equal codes closed their gates together, so up to eight holds (40 pF)
        loaded the OTA at unity feedback and the phase margin fell to 15 to
@@ -84,15 +85,17 @@ which would carry the test does not exist yet, and the finding stands in
      - One idle period with no gate, step or reset follows every dwell. The
        passes become 112, 585 and 4120 periods, against 120, 600 and 4200.
      - Icarus test: no step, reset or gate in the period after a dwell, and
-       the three pass lengths.
+       the three pass lengths. The project's row gate_open_before_reset
+       times it on the switch gates in fastpass.
    * - ci-time
      - About 7,200 transistor periods per CI run at an estimated 7.5 s each
        would take about 110 minutes on 8 cores.
      - serious
      - Rows share benches, ten mismatch samples, faults aimed at short
        benches, and a budget of 4 s of CPU per period.
-     - The CPU time per period of one typical fastpass and ramp run is kept
-       in the run record. ``.ci/run`` prints its wall time.
+     - The CPU time per period of one typical fastpass run (18 s) and of
+       short ramp runs (12.6 s) is kept in the run record, both well over
+       the 4 s budget. ``.ci/run`` prints its wall time.
    * - precise-droop
      - Precise mode refreshes every 4.1 ms, so a hold droops about seven
        times its 600 us figure.

@@ -123,18 +123,38 @@ the level shifters of the demultiplexer stand still through that run.
 13. Time step too small at VREF
 ===============================
 
-KLU factored the matrix several times faster than the default solver, but
-runs with it stopped with "timestep too small" at VREF, at F_P1 or inside the
-phase generator, at slow_cold, fast_hot and in most mismatch samples. A
-looser abstol (1e-10) or reltol (3e-4 and 1e-3) did the same with the default
-solver, in the power-up of fastpass and in ramp runs, and so did trtol 20 in
-the first CI run (slow_cold and three mismatch samples). A larger Newton
-iteration limit (itl4 = 100) did not move the stop, so the time step is cut
-by the truncation error, not by Newton. The same 10-period deck that stopped
-with KLU ran through with the default solver. Every MIM device of the kit
-carries a 55 mOhm series resistor, which makes VREF and the plate nodes very
-stiff, and that is the likely cause, though it is not shown. The configuration
-keeps the default solver, reltol 1e-4 and trtol 7, with itl4 = 100.
+Long runs stop with "timestep too small", nearly always at VREF. The stops
+fall 7 to 18 ns after a phase edge, in a quiet stretch where the time step
+has been growing, and the step then collapses to 2.5e-20 s. Which run stops
+and where changes with any small change of circuit, options or corner, but a
+given run stops at the same time every time. The cause is not found.
+
+The following were tried, each on a run that stopped:
+
+- KLU in place of the default solver: more stops, at slow_cold, fast_hot
+  and in most mismatch samples.
+- abstol 1e-10 and chgtol 1e-13, reltol 3e-4 and reltol 1e-3: more stops.
+- trtol 20: stops at slow_cold and in mismatch samples.
+- itl4 = 100: the stop stays at the same time, so the step is not cut for
+  want of Newton iterations.
+- gmin 1e-10: the same stop. rshunt 1e12 and pivrel 0.1: earlier stops.
+- maxord 1: one run went past its stop, another stopped in its first
+  period.
+- a largest time step of 10 and 5 ns: one 21 us run went through at 10 ns,
+  the same run stopped at 5 ns.
+- VREF decoupling of 1.35, 5.4 and 13.5 pF: no change.
+- cshunt 1e-17 (a small capacitor from every node to ground): stops at
+  other times.
+- As a diagnosis only, the unit's cap_cmim replaced by a plain capacitor:
+  the ramp run at tt went past its stop, but the run at slow_cold still
+  stopped, so the MIM model alone is not the cause.
+
+The stops fall in the intervals where both plates of the stepped units
+float between their switches, or just after. Every MIM device of the kit
+carries a 55 mOhm series resistor, and the PSP transistors are compiled
+models (OSDI). Either may be involved. Until the cause is found the whole
+circuit and ramp rows stay in ``signoff/pending``. One fastpass run with KLU
+finished at tt before the select latches moved (run record, section 3).
 
 14. Planted fault too slow for CI
 =================================
@@ -144,3 +164,19 @@ fault on fast_pass_error_tt adds one whole fastpass run of about 40 minutes
 after the spec runs of about 70 minutes. That would take CI close to its
 limit of 120 minutes. The fault runs as ``make fault-fastpass`` on a copy
 instead, and its result is kept in the run record.
+
+15. Ramp bench samples before the switch charge
+===============================================
+
+The one ramp run of the CI that finished (fast_hot) gave a worst DNL of
+11.6 LSB and coarse errors of -13.6 and -25.4 LSB, although its fine steps
+were 608.8, 608.7 and 608.5 uV in the three windows and its coarse steps
+37.54 mV. The first coarse step after fine steps came out 28.0 mV and the
+first fine step after coarse steps 10.2 mV. The bench samples RAMP 10 ns
+before the rising clock edge, while the SUM switches of the period are still
+closed, so the charge that those switches release when they open is counted
+in the next period. At every change of gear one step then carries the other
+gear's switch charge. A hold sees RAMP after the switches have opened, so
+the bench must sample at the end of ph1 of the following period. Not mended
+yet. Read that way, the fast_hot run gives a coarse step 2.3 LSB short of 64
+fine steps.
