@@ -64,13 +64,16 @@ cw_demux RAMP 0 100f
 .control
 set num_threads=1
 save ramp sum
-tran 1n 163.1u 0 20n uic
+tran 1n 163.6u 0 20n uic
 rusage totiter traniter tranpoints
 
 meas tran sum_min_v min v(sum) from=2u
 meas tran sum_max_v max v(sum) from=2u
 
-* RAMP 10 ns before each rising edge, on a 1 ns grid
+* The level of period k is RAMP 20 ns before the clock falls in period k + 1,
+* on a 1 ns grid. By then the SUM switches of period k have opened and their
+* charge is on C_int, as a hold would see it, and period k + 1 has not begun
+* its transfer.
 linearize v(ramp)
 set tranplot = $curplot
 let points = length(v(ramp))
@@ -78,7 +81,7 @@ let levels = vector(161) * 0
 let count = 0
 let k = 0
 while k < 161
-  let index = 2000 + (k + 1) * 1000 - 10
+  let index = 2000 + (k + 1) * 1000 + 480
   if index < points
     let levels[k] = v(ramp)[index]
     let count = count + 1

@@ -177,6 +177,6 @@ before the rising clock edge, while the SUM switches of the period are still
 closed, so the charge that those switches release when they open is counted
 in the next period. At every change of gear one step then carries the other
 gear's switch charge. A hold sees RAMP after the switches have opened, so
-the bench must sample at the end of ph1 of the following period. Not mended
-yet. Read that way, the fast_hot run gives a coarse step 2.3 LSB short of 64
-fine steps.
+the bench now samples at the end of ph1 of the following period. Run again
+that way at fast_hot, the same bench gave a worst DNL of 0.0004 LSB and
+coarse errors of -2.33 and -2.31 LSB.

@@ -159,9 +159,12 @@ on this commit, only fast_hot finished. The others stop with a time step too
 small at VREF (tt after 20 us, slow_cold after 25 us, most mismatch samples
 within 20 us). At fast_hot the fine steps were 608.8, 608.7 and 608.5 uV in
 the bottom, middle and top windows and the coarse steps 37.54 mV. Its printed
-DNL (11.6 LSB) and coarse errors (-13.6 and -25.4 LSB) come from the bench
-sampling RAMP before the SUM switches open, which moves switch charge across
-every change of gear (failure log, section 15).
+DNL (11.6 LSB) and coarse errors (-13.6 and -25.4 LSB) came from the bench
+sampling RAMP before the SUM switches open, which moved switch charge across
+every change of gear (failure log, section 15). With the bench mended,
+``signoff sim signoff/tresa.toml ramp --corner fast_hot --samples 0`` gave a
+worst DNL of 0.0004 LSB (mean fine step 608.64 uV) and coarse errors of
+-2.33 LSB at the bottom and -2.31 LSB at the top.
 
 5. Not run
 ==========

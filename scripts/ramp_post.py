@@ -2,9 +2,10 @@
 # ramp_post.py         DNL and coarse-step error from the ramp bench
 # ---------------------------------------------------------------------------
 
-"""Figures of the ramp bench from RAMP sampled at the end of each period.
+"""Figures of the ramp bench from RAMP sampled once a period.
 
-The bench runs 161 periods (RAMP sampled at the end of period k):
+The level of period k is RAMP at the end of ph1 of period k + 1, after the
+SUM switches of period k have opened. The bench runs 161 periods:
   0, 1       reset
   2 - 34     33 fine steps from code 0
   35         the bottom coarse step, from code 33
@@ -14,11 +15,11 @@ The bench runs 161 periods (RAMP sampled at the end of period k):
   128        the top coarse step, from code 3969
   129 - 160  32 fine steps, to code 4065
 
-The reset switch opens at the start of period 2, so the step into period 2
-carries its charge. That is an offset of the code-0 level, not a step size,
-and the bottom DNL window starts one step later. Every fine step comes from
-the same unit, so a coarse step is compared with 64 times the mean fine step
-of the window beside it.
+The reset switch opens at the start of period 2, before the level of
+period 1 is taken, so its charge lands in no window. The bottom window
+starts at step 3 all the same, which keeps the first stepping period out.
+Every fine step comes from the same unit, so a coarse step is compared with
+64 times the mean fine step of the window beside it.
 """
 
 import sys

@@ -43,8 +43,8 @@ signoff/tresa.toml` on this commit.
 | power | 600 uW | 166 uW | fastpass, earlier run | tt | pending, as above |
 | ota_phase_margin | 55 deg | 74.9 deg | ota_loop | all three | met |
 | bias_startup | 20 us | 8.3 us | bias_startup | all three | met |
-| fine_dnl | 0.5 LSB | fine steps equal within 0.3 uV in each window | ramp, CI run | fast_hot | pending: the ramp runs stop at VREF, and the bench samples before the SUM switches open (failure log 15) |
-| coarse_step | 1 LSB | -1.48 LSB (tt), about -2.3 LSB (fast_hot) | 10-period ramp (run record 4), ramp CI run | tt, fast_hot | pending: missed, cause not found |
+| fine_dnl | 0.5 LSB | 0.0004 LSB | ramp | fast_hot | pending: the ramp runs at tt and slow_cold stop at VREF |
+| coarse_step | 1 LSB | -1.48 LSB (tt), -2.33 LSB (fast_hot) | 10-period ramp (tt), ramp (fast_hot) | tt, fast_hot | pending: missed, cause not found |
 | hold_droop_low, hold_droop_high | 4 LSB | 3.62 and 0.48 LSB | droop | fast_hot | met |
 | model_match, model_inl | 1 and 4 LSB | none | model not built yet | | pending |
 | noise_stretch (stretch) | 150 uV | 107 uV, an estimate | noise | tt | met |
