@@ -4,7 +4,8 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
-NETLISTS := $(CELLS:%=build/spice/%.spice)
+HANDCELLS := $(basename $(notdir $(wildcard cells/*.spice)))
+NETLISTS := $(CELLS:%=build/spice/%.spice) $(HANDCELLS:%=build/spice/%.spice)
 COSIM    := build/rtl/tresa_seq_cosim.vvp
 SIM_DIR  := build/signoff/tresa.sim
 
@@ -23,6 +24,11 @@ build/spice/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# leaf cells written by hand in SPICE
+build/spice/%.spice: cells/%.spice
+	@mkdir -p build/spice
+	cp $< $@
 
 $(COSIM): rtl/tresa_seq.sv rtl/tresa_seq_cosim.sv
 	@mkdir -p build/rtl

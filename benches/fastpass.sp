@@ -180,7 +180,7 @@ xload7 vss vout7 vss vss sg13_hv_nmos w=1u l=1u
 set num_threads=1
 set xtrtol=7
 save v(clk) v(rst_n) v(xtop.xdemux.gate4) v(xtop.rsth) v(xtop.sum) v(xtop.ramp) v(vdda) v(vddl) i(vdda) i(vddl)
-save v(xtop.xcore.xarray.xu_r3c07.top) v(xtop.xcore.xarray.xu_r1c01.top)
+save v(xtop.xcore.xarray.f_top) v(xtop.xcore.xarray.c_top)
 save v(vout0) v(vout1) v(vout2) v(vout3) v(vout4)
 tran 2n 118u 0 20n uic
 
@@ -208,8 +208,8 @@ print power_uw
 * up to the end of the run, which takes in the reset after code 4002
 meas tran sum_min_v min v(xtop.sum) from=$&t_first
 meas tran sum_max_v max v(xtop.sum) from=$&t_first
-meas tran top_fine_max max v(xtop.xcore.xarray.xu_r3c07.top) from=$&t_first
-meas tran top_coarse_max max v(xtop.xcore.xarray.xu_r1c01.top) from=$&t_first
+meas tran top_fine_max max v(xtop.xcore.xarray.f_top) from=$&t_first
+meas tran top_coarse_max max v(xtop.xcore.xarray.c_top) from=$&t_first
 let lv_max_v = top_fine_max
 if top_coarse_max > lv_max_v
   let lv_max_v = top_coarse_max

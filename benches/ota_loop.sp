@@ -13,7 +13,7 @@ ota_loop: loop gain of the integrator around tresa_ota
 * that the probe can sit in series between them. Its contents and wire loads
 * must follow netlist/tresa_core.spice.
 .subckt core_opened VDDA VDDL VSS VREF IB SUM OA RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH
-xarray  VREF SUM VSS VDDL F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H  tresa_array
+xarray  VREF SUM VSS F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H  tresa_array
 xcint   SUM RAMP RSTH VSS                                              tresa_cint
 xota    VDDA VSS VREF SUM OA IB                                        tresa_ota
 xcdec   VREF VSS cap_cmim w=30e-6 l=30e-6

@@ -37,7 +37,7 @@ xlsc   C_P2HL C_P2H C_P2HB VDDL VDDA 0 tresa_ls
 xlsr   RSTHL  RSTH  RSTHB  VDDL VDDA 0 tresa_ls
 
 * core and its bias as the gate load
-xcore  VDDA VDDL 0 VREF IB SUM RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core
+xcore  VDDA 0 VREF IB SUM RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core
 xbias  VDDA 0 IB tresa_bias
 
 .control

@@ -96,3 +96,22 @@ C {lab_pin.sym} 2120 70 0 0 {name=l61 lab=OUTB}
 C {lab_pin.sym} 2080 100 0 0 {name=l62 lab=outb_mid}
 C {lab_pin.sym} 2120 130 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 2120 100 0 0 {name=l64 lab=VSS}
+T {estimated wire loads, 1 fF a net} -400 340 0 0 0.2 0.2 {}
+C {capa.sym} -400 400 0 0 {name=CW0 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -400 370 0 0 {name=lw0a lab=in_b}
+C {lab_pin.sym} -400 430 0 0 {name=lw0b lab=VSS}
+C {capa.sym} -250 400 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -250 370 0 0 {name=lw1a lab=in_buf}
+C {lab_pin.sym} -250 430 0 0 {name=lw1b lab=VSS}
+C {capa.sym} -100 400 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -100 370 0 0 {name=lw2a lab=lat}
+C {lab_pin.sym} -100 430 0 0 {name=lw2b lab=VSS}
+C {capa.sym} 50 400 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 50 370 0 0 {name=lw3a lab=lat_b}
+C {lab_pin.sym} 50 430 0 0 {name=lw3b lab=VSS}
+C {capa.sym} 200 400 0 0 {name=CW4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 370 0 0 {name=lw4a lab=out_mid}
+C {lab_pin.sym} 200 430 0 0 {name=lw4b lab=VSS}
+C {capa.sym} 350 400 0 0 {name=CW5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 350 370 0 0 {name=lw5a lab=outb_mid}
+C {lab_pin.sym} 350 430 0 0 {name=lw5b lab=VSS}

@@ -181,3 +181,79 @@ C {opin.sym} -400 690 0 0 {name=p23 lab=RSTHL}
 C {opin.sym} -400 720 0 0 {name=p24 lab=LATCH}
 C {iopin.sym} -400 960 0 0 {name=p32 lab=VDDL}
 C {iopin.sym} -400 990 0 0 {name=p33 lab=VSS}
+T {estimated wire loads, 2 fF a net of the cell row} -400 1840 0 0 0.2 0.2 {}
+C {capa.sym} -400 1900 0 0 {name=CW0 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -400 1870 0 0 {name=lw0a lab=CLKI}
+C {lab_pin.sym} -400 1930 0 0 {name=lw0b lab=VSS}
+C {capa.sym} -250 1900 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -250 1870 0 0 {name=lw1a lab=CLKB}
+C {lab_pin.sym} -250 1930 0 0 {name=lw1b lab=VSS}
+C {capa.sym} -100 1900 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -100 1870 0 0 {name=lw2a lab=F_P2HN}
+C {lab_pin.sym} -100 1930 0 0 {name=lw2b lab=VSS}
+C {capa.sym} 50 1900 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 50 1870 0 0 {name=lw3a lab=C_P2HN}
+C {lab_pin.sym} 50 1930 0 0 {name=lw3b lab=VSS}
+C {capa.sym} 200 1900 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1870 0 0 {name=lw4a lab=P2N}
+C {lab_pin.sym} 200 1930 0 0 {name=lw4b lab=VSS}
+C {capa.sym} 350 1900 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 350 1870 0 0 {name=lw5a lab=P2LOW}
+C {lab_pin.sym} 350 1930 0 0 {name=lw5b lab=VSS}
+C {capa.sym} 500 1900 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 500 1870 0 0 {name=lw6a lab=D1_A}
+C {lab_pin.sym} 500 1930 0 0 {name=lw6b lab=VSS}
+C {capa.sym} 650 1900 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 650 1870 0 0 {name=lw7a lab=P2LOWD}
+C {lab_pin.sym} 650 1930 0 0 {name=lw7b lab=VSS}
+C {capa.sym} 800 1900 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 1870 0 0 {name=lw8a lab=PH1E}
+C {lab_pin.sym} 800 1930 0 0 {name=lw8b lab=VSS}
+C {capa.sym} 950 1900 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 950 1870 0 0 {name=lw9a lab=D3_A}
+C {lab_pin.sym} 950 1930 0 0 {name=lw9b lab=VSS}
+C {capa.sym} 1100 1900 0 0 {name=CW10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1100 1870 0 0 {name=lw10a lab=PH1ED}
+C {lab_pin.sym} 1100 1930 0 0 {name=lw10b lab=VSS}
+C {capa.sym} 1250 1900 0 0 {name=CW11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1250 1870 0 0 {name=lw11a lab=PH1}
+C {lab_pin.sym} 1250 1930 0 0 {name=lw11b lab=VSS}
+C {capa.sym} 1400 1900 0 0 {name=CW12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 1870 0 0 {name=lw12a lab=PH1B}
+C {lab_pin.sym} 1400 1930 0 0 {name=lw12b lab=VSS}
+C {capa.sym} 1550 1900 0 0 {name=CW13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1550 1870 0 0 {name=lw13a lab=PH1EB}
+C {lab_pin.sym} 1550 1930 0 0 {name=lw13b lab=VSS}
+C {capa.sym} 1700 1900 0 0 {name=CW14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1700 1870 0 0 {name=lw14a lab=SF}
+C {lab_pin.sym} 1700 1930 0 0 {name=lw14b lab=VSS}
+C {capa.sym} 1850 1900 0 0 {name=CW15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1850 1870 0 0 {name=lw15a lab=SC}
+C {lab_pin.sym} 1850 1930 0 0 {name=lw15b lab=VSS}
+C {capa.sym} 2000 1900 0 0 {name=CW16 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2000 1870 0 0 {name=lw16a lab=FN1}
+C {lab_pin.sym} 2000 1930 0 0 {name=lw16b lab=VSS}
+C {capa.sym} 2150 1900 0 0 {name=CW17 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2150 1870 0 0 {name=lw17a lab=CN1}
+C {lab_pin.sym} 2150 1930 0 0 {name=lw17b lab=VSS}
+C {capa.sym} 2300 1900 0 0 {name=CW18 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2300 1870 0 0 {name=lw18a lab=P1LOW}
+C {lab_pin.sym} 2300 1930 0 0 {name=lw18b lab=VSS}
+C {capa.sym} 2450 1900 0 0 {name=CW19 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2450 1870 0 0 {name=lw19a lab=D2_A}
+C {lab_pin.sym} 2450 1930 0 0 {name=lw19b lab=VSS}
+C {capa.sym} 2600 1900 0 0 {name=CW20 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2600 1870 0 0 {name=lw20a lab=P1LOWD}
+C {lab_pin.sym} 2600 1930 0 0 {name=lw20b lab=VSS}
+C {capa.sym} 2750 1900 0 0 {name=CW21 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2750 1870 0 0 {name=lw21a lab=F_P2HL}
+C {lab_pin.sym} 2750 1930 0 0 {name=lw21b lab=VSS}
+C {capa.sym} 2900 1900 0 0 {name=CW22 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2900 1870 0 0 {name=lw22a lab=C_P2HL}
+C {lab_pin.sym} 2900 1930 0 0 {name=lw22b lab=VSS}
+C {capa.sym} 3050 1900 0 0 {name=CW23 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3050 1870 0 0 {name=lw23a lab=RSTHL}
+C {lab_pin.sym} 3050 1930 0 0 {name=lw23b lab=VSS}
+C {capa.sym} 3200 1900 0 0 {name=CW24 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3200 1870 0 0 {name=lw24a lab=LATCH}
+C {lab_pin.sym} 3200 1930 0 0 {name=lw24b lab=VSS}

@@ -1,0 +1,60 @@
+* steps: fine and coarse step, SUM and VREF at the SUM-switch turn-off
+* ---------------------------------------------------------------------------
+* steps.sp     Ten-period integrator step deck
+* ---------------------------------------------------------------------------
+
+.include $ROOT/netlist/tresa_array.spice
+.include $ROOT/netlist/tresa_core.spice
+
+* supplies and reference, ramped from 0 V so that the run starts with uic
+vdda   VDDA 0 pwl(0 0 100n {vdd})
+vddl   VDDL 0 pwl(0 0 100n {vdd_logic})
+vref   VREF_SRC 0 0.3
+rref   VREF_SRC VREF 1k
+
+* clock, period k starts at the rising edge at 2 us + k us
+vclk   CLK_SRC 0 pulse(0 {vdd_logic} 2u 1n 1n 499n 1u)
+rclk   CLK_SRC CLK 100
+
+* periods 0 and 1 reset, 2 to 5 fine, 6 to 9 coarse; controls change 5 ns
+* after the falling edge before their period
+vrst   RST_SRC    0 pwl(0 {vdd_logic} 3.505u {vdd_logic} 3.507u 0)
+vfine  FINE_SRC   0 pwl(0 0 3.505u 0 3.507u {vdd_logic} 7.505u {vdd_logic} 7.507u 0)
+vcoar  COARSE_SRC 0 pwl(0 0 7.505u 0 7.507u {vdd_logic})
+rrst   RST_SRC    RST    100
+rfine  FINE_SRC   FINE   100
+rcoar  COARSE_SRC COARSE 100
+
+* phase generator and level shifters
+xphase CLK FINE COARSE RST F_P2H C_P2H
++      F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HL C_P2HL RSTHL LATCH VDDL 0 tresa_phase
+* the eight select latches of the demultiplexer, as their gate capacitance
+clatch LATCH 0 60f
+xlsf   F_P2HL F_P2H F_P2HB VDDL VDDA 0 tresa_ls
+xlsc   C_P2HL C_P2H C_P2HB VDDL VDDA 0 tresa_ls
+xlsr   RSTHL  RSTH  RSTHB  VDDL VDDA 0 tresa_ls
+
+* core and bias
+xcore  VDDA 0 VREF IB SUM RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core
+xbias  VDDA 0 IB tresa_bias
+
+* the eight holds of the demultiplexer, every gate open
+xhold0 RAMP VOUT0 0 VDDA VDDA 0 tresa_hold
+xhold1 RAMP VOUT1 0 VDDA VDDA 0 tresa_hold
+xhold2 RAMP VOUT2 0 VDDA VDDA 0 tresa_hold
+xhold3 RAMP VOUT3 0 VDDA VDDA 0 tresa_hold
+xhold4 RAMP VOUT4 0 VDDA VDDA 0 tresa_hold
+xhold5 RAMP VOUT5 0 VDDA VDDA 0 tresa_hold
+xhold6 RAMP VOUT6 0 VDDA VDDA 0 tresa_hold
+xhold7 RAMP VOUT7 0 VDDA VDDA 0 tresa_hold
+cw_demux RAMP 0 100f
+
+.control
+set num_threads=1
+save ramp sum vref vdda vddl clk f_p1 f_p1e f_p2 f_p2h c_p1 c_p1e c_p2 c_p2h
+save xcore.xarray.f_top xcore.xarray.c_top
+tran 0.2n 12.6u 0 5n uic
+rusage totiter traniter tranpoints
+
+.endc
+.end
