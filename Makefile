@@ -63,6 +63,40 @@ fault-fastpass: netlists rtl
 	else echo "the planted fault was not caught (met, or the run did not finish)"; exit 1; fi
 
 # ---------------------------------------------------------------------------
+# Layout of tresa_core
+# ---------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS   := build/layout/tresa_core.gds
+CORE_LVS   := build/spice/tresa_core_lvs.spice
+CORE_SPICE := netlist/tresa_core.spice netlist/tresa_array.spice \
+	      $(addprefix build/spice/,tresa_unit.spice tresa_dummy.spice \
+	      tresa_switch.spice tresa_cint.spice tresa_ota.spice)
+
+.PHONY: layout layout-png
+
+layout: $(CORE_GDS) $(CORE_LVS)
+
+layout-png: doc/tresa_core.png
+
+# Magic writes no EXTBlock over rppd, so it is added to the GDS afterwards
+$(CORE_GDS): layout/tresa_core.tcl scripts/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/tresa_core.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@ was not written"; exit 1; }
+	$(PYTHON_EXE) scripts/extblock.py $@
+
+# The LVS schematic drops the estimated wire loads, which the drawing replaces
+$(CORE_LVS): $(CORE_SPICE)
+	sed '/^[Cc][Ww]/d' $^ > $@
+
+doc/tresa_core.png: $(CORE_GDS) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
 
@@ -79,7 +113,7 @@ build/rtl/tb_tresa_seq.vvp: rtl/tresa_seq.sv tests/seq/tb_tresa_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/wip_*) continue ;; esac; \
 	  echo "== signoff run $$config"; \

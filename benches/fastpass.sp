@@ -5,6 +5,7 @@ TRESA fast pass: codes 0 644 1930 3213 4002 on channels 0 to 4
 
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
+.include $ROOT/netlist/tresa_drive.spice
 .include $ROOT/netlist/tresa_demux.spice
 .include $ROOT/netlist/tresa_top.spice
 

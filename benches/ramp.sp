@@ -8,6 +8,7 @@
 
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
+.include $ROOT/netlist/tresa_drive.spice
 
 * supplies and reference, ramped from 0 V so that the run starts with uic
 vdda   VDDA 0 pwl(0 0 100n {vdd})
@@ -31,15 +32,10 @@ rrst   RST_SRC    RST    100
 rfine  FINE_SRC   FINE   100
 rcoar  COARSE_SRC COARSE 100
 
-* phase generator and level shifters
-xphase CLK FINE COARSE RST F_P2H C_P2H
-+      F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HL C_P2HL RSTHL LATCH VDDL 0 tresa_phase
+* phase generator and switch-gate drivers
+xdrive CLK FINE COARSE RST LATCH F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH VDDL VDDA 0 tresa_drive
 * the eight select latches of the demultiplexer, as their gate capacitance
-* and wire, since their inputs stand still in this bench
 clatch LATCH 0 60f
-xlsf   F_P2HL F_P2H F_P2HB VDDL VDDA 0 tresa_ls
-xlsc   C_P2HL C_P2H C_P2HB VDDL VDDA 0 tresa_ls
-xlsr   RSTHL  RSTH  RSTHB  VDDL VDDA 0 tresa_ls
 
 * core and bias
 xcore  VDDA 0 VREF IB SUM RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core

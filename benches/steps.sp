@@ -5,6 +5,7 @@
 
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
+.include $ROOT/netlist/tresa_drive.spice
 
 * supplies and reference, ramped from 0 V so that the run starts with uic
 vdda   VDDA 0 pwl(0 0 100n {vdd})
@@ -25,14 +26,10 @@ rrst   RST_SRC    RST    100
 rfine  FINE_SRC   FINE   100
 rcoar  COARSE_SRC COARSE 100
 
-* phase generator and level shifters
-xphase CLK FINE COARSE RST F_P2H C_P2H
-+      F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HL C_P2HL RSTHL LATCH VDDL 0 tresa_phase
+* phase generator and switch-gate drivers
+xdrive CLK FINE COARSE RST LATCH F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH VDDL VDDA 0 tresa_drive
 * the eight select latches of the demultiplexer, as their gate capacitance
 clatch LATCH 0 60f
-xlsf   F_P2HL F_P2H F_P2HB VDDL VDDA 0 tresa_ls
-xlsc   C_P2HL C_P2H C_P2HB VDDL VDDA 0 tresa_ls
-xlsr   RSTHL  RSTH  RSTHB  VDDL VDDA 0 tresa_ls
 
 * core and bias
 xcore  VDDA 0 VREF IB SUM RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core
@@ -49,12 +46,37 @@ xhold6 RAMP VOUT6 0 VDDA VDDA 0 tresa_hold
 xhold7 RAMP VOUT7 0 VDDA VDDA 0 tresa_hold
 cw_demux RAMP 0 100f
 
+* Threshold replicas: one finger of each switch device near cut-off, with its
+* source at the VREF level, give the switch thresholds at the run's corner.
+* The switches inside an extracted core cannot be probed by name.
+vrep_s  rep_s  0 0.3
+vrep_d  rep_d  0 0.35
+vrep_gl rep_gl 0 0.7
+vrep_gh rep_gh 0 1.0
+xrep_lv rep_d rep_gl rep_s 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+xrep_hv rep_d rep_gh rep_s 0 sg13_hv_nmos w=0.15u l=0.45u ng=1
+
+* Method and tolerances: gear from the configuration, reltol 1e-4, a largest
+* step of 2 ns. The same run is repeated at reltol 1e-5, and the post script
+* holds the two to each other.
+
 .control
 set num_threads=1
-save ramp sum vref vdda vddl clk f_p1 f_p1e f_p2 f_p2h c_p1 c_p1e c_p2 c_p2h
-save xcore.xarray.f_top xcore.xarray.c_top
-tran 0.2n 12.6u 0 5n uic
-rusage totiter traniter tranpoints
+set wr_singlescale
+set wr_vecnames
+save ramp sum vref f_p1 f_p1e f_p2 f_p2h c_p1 c_p1e c_p2 c_p2h
+save @n.xrep_lv.nsg13_lv_nmos[vth] @n.xrep_hv.nsg13_hv_nmos[vth]
 
+let pass = 0
+foreach run steps steps_tight
+  if pass > 0
+    option reltol=1e-5
+  end
+  let pass = pass + 1
+  tran 0.2n 12.6u 2u 2n uic
+  rusage totiter traniter tranpoints
+  wrdata {$run}.txt v(ramp) v(sum) v(vref) v(f_p1) v(f_p1e) v(f_p2) v(f_p2h) v(c_p1) v(c_p1e) v(c_p2) v(c_p2h)
+  + @n.xrep_lv.nsg13_lv_nmos[vth] @n.xrep_hv.nsg13_hv_nmos[vth]
+end
 .endc
 .end

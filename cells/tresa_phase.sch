@@ -142,22 +142,31 @@ C {lab_pin.sym} 1600 1230 0 0 {name=l116 lab=VSS}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1800 1200 0 0 {name=xD2b VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1760 1200 0 0 {name=l117 lab=D2_B}
 C {lab_pin.sym} 1840 1200 0 0 {name=l118 lab=P1LOWD}
-C {sg13g2_stdcells/sg13g2_and3_1.sym} 2100 1200 0 0 {name=xfp2 VDD=VDDL VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 2100 1200 0 0 {name=xfp2n VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2040 1160 0 0 {name=l119 lab=CLKB}
 C {lab_pin.sym} 2040 1200 0 0 {name=l120 lab=P1LOWD}
 C {lab_pin.sym} 2040 1240 0 0 {name=l121 lab=FN1}
-C {lab_pin.sym} 2160 1200 0 0 {name=l122 lab=F_P2}
+C {lab_pin.sym} 2160 1200 0 0 {name=l122 lab=F_P2CB}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2100 1350 0 0 {name=xfp2 VDD=VDDL VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 2040 1330 0 0 {name=l135 lab=F_P2CB}
+C {lab_pin.sym} 2040 1370 0 0 {name=l136 lab=F_P2HN}
+C {lab_pin.sym} 2160 1350 0 0 {name=l137 lab=F_P2}
+T {bottom switch holds until the SUM switch is sensed off} 2160 1300 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_and3_1.sym} 2400 1200 0 0 {name=xfp2h VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2340 1160 0 0 {name=l123 lab=CLKB}
 C {lab_pin.sym} 2340 1200 0 0 {name=l124 lab=P1LOWD}
 C {lab_pin.sym} 2340 1240 0 0 {name=l125 lab=FN1}
 C {lab_pin.sym} 2460 1200 0 0 {name=l126 lab=F_P2HL}
-C {sg13g2_stdcells/sg13g2_and3_2.sym} 300 1500 0 0 {name=xcp2 VDD=VDDL VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 300 1500 0 0 {name=xcp2n VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 240 1460 0 0 {name=l127 lab=CLKB}
 C {lab_pin.sym} 240 1500 0 0 {name=l128 lab=P1LOWD}
 C {lab_pin.sym} 240 1540 0 0 {name=l129 lab=CN1}
-C {lab_pin.sym} 360 1500 0 0 {name=l130 lab=C_P2}
-T {64 gates and wire} 360 1450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 1500 0 0 {name=l130 lab=C_P2CB}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 300 1650 0 0 {name=xcp2 VDD=VDDL VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 240 1630 0 0 {name=l138 lab=C_P2CB}
+C {lab_pin.sym} 240 1670 0 0 {name=l139 lab=C_P2HN}
+C {lab_pin.sym} 360 1650 0 0 {name=l140 lab=C_P2}
+T {64 gates and wire} 360 1600 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_and3_1.sym} 600 1500 0 0 {name=xcp2h VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 540 1460 0 0 {name=l131 lab=CLKB}
 C {lab_pin.sym} 540 1500 0 0 {name=l132 lab=P1LOWD}
@@ -257,3 +266,9 @@ C {lab_pin.sym} 3050 1930 0 0 {name=lw23b lab=VSS}
 C {capa.sym} 3200 1900 0 0 {name=CW24 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3200 1870 0 0 {name=lw24a lab=LATCH}
 C {lab_pin.sym} 3200 1930 0 0 {name=lw24b lab=VSS}
+C {capa.sym} 3350 1900 0 0 {name=CW25 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3350 1870 0 0 {name=lw25a lab=F_P2CB}
+C {lab_pin.sym} 3350 1930 0 0 {name=lw25b lab=VSS}
+C {capa.sym} 3500 1900 0 0 {name=CW26 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3500 1870 0 0 {name=lw26a lab=C_P2CB}
+C {lab_pin.sym} 3500 1930 0 0 {name=lw26b lab=VSS}

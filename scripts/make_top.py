@@ -57,14 +57,11 @@ def netlist():
         wrap(" ".join(["xdemux  RAMP", *selects, "LATCH", *outputs, "VDDL VDDA VSS tresa_demux"])),
         "",
         "* ---------------------------------------------------------------------------",
-        "* Phases and level shifters",
+        "* Phases and gate drivers",
         "* ---------------------------------------------------------------------------",
         "",
-        wrap("xphase  CLK FINE COARSE RST F_P2H C_P2H F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HL C_P2HL RSTHL LATCH "
-             "VDDL VSS tresa_phase"),
-        "xls_f   F_P2HL F_P2H ls_f_b VDDL VDDA VSS tresa_ls",
-        "xls_c   C_P2HL C_P2H ls_c_b VDDL VDDA VSS tresa_ls",
-        "xls_r   RSTHL  RSTH  ls_r_b VDDL VDDA VSS tresa_ls",
+        wrap("xdrive  CLK FINE COARSE RST LATCH F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH VDDL VDDA VSS "
+             "tresa_drive"),
         "",
         "* ---------------------------------------------------------------------------",
         "* Sequencer",
