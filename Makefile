@@ -74,9 +74,13 @@ CORE_SPICE := netlist/tresa_core.spice netlist/tresa_array.spice \
 	      $(addprefix build/spice/,tresa_unit.spice tresa_dummy.spice \
 	      tresa_switch.spice tresa_cint.spice tresa_ota.spice)
 
-.PHONY: layout layout-png
+CORE_EXT   := build/extracted/tresa_core_merged.spice
+
+.PHONY: layout layout-png extract
 
 layout: $(CORE_GDS) $(CORE_LVS)
+
+extract: $(CORE_EXT)
 
 layout-png: doc/tresa_core.png
 
@@ -92,6 +96,12 @@ $(CORE_GDS): layout/tresa_core.tcl scripts/extblock.py
 # The LVS schematic drops the estimated wire loads, which the drawing replaces
 $(CORE_LVS): $(CORE_SPICE)
 	sed '/^[Cc][Ww]/d' $^ > $@
+
+# Magic gives the coarse switch set as 64 one-finger devices, which doubles
+# the CPU of a long run; the benches simulate them merged, as LVS compares them
+$(CORE_EXT): $(CORE_GDS) $(CORE_LVS) scripts/merge_fingers.py
+	signoff extract signoff/tresa_core.toml tresa_core
+	python3 scripts/merge_fingers.py build/extracted/tresa_core.spice $@
 
 doc/tresa_core.png: $(CORE_GDS) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
@@ -113,7 +123,7 @@ build/rtl/tb_tresa_seq.vvp: rtl/tresa_seq.sv tests/seq/tb_tresa_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-signoff: netlists rtl layout
+signoff: netlists rtl layout extract
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/wip_*) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -45,10 +45,10 @@ C {lab_pin.sym} 1860 0 0 0 {name=l27 lab=P2LOW}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2100 0 0 0 {name=xD1a VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2060 0 0 0 {name=l28 lab=P2LOW}
 C {lab_pin.sym} 2140 0 0 0 {name=l29 lab=D1_A}
-C {sg13g2_pr/rhigh.sym} 2400 0 0 0 {name=RD1 w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2400 0 0 0 {name=RD1 w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l30 lab=D1_A}
 C {lab_pin.sym} 2400 30 0 0 {name=l31 lab=D1_B}
-T {118k x 97 fF, 10 ns after P2H opens} 2460 -50 0 0 0.2 0.2 {}
+T {177k x 97 fF, 15 ns after P2H is sensed off; 6 ns left at ff, 125 C, bcs with 40 um} 2460 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=CD1 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -30 0 0 {name=l32 lab=D1_B}
 C {lab_pin.sym} 2500 30 0 0 {name=l33 lab=VSS}
@@ -62,10 +62,10 @@ C {lab_pin.sym} 660 300 0 0 {name=l38 lab=PH1E}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 300 0 0 {name=xD3a VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 860 300 0 0 {name=l39 lab=PH1E}
 C {lab_pin.sym} 940 300 0 0 {name=l40 lab=D3_A}
-C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=RD3 w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=RD3 w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 270 0 0 {name=l41 lab=D3_A}
 C {lab_pin.sym} 1200 330 0 0 {name=l42 lab=D3_B}
-T {ph1 falls 10 ns after ph1e} 1260 250 0 0 0.2 0.2 {}
+T {ph1 falls 15 ns after ph1e} 1260 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 300 0 0 {name=CD3 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 270 0 0 {name=l43 lab=D3_B}
 C {lab_pin.sym} 1300 330 0 0 {name=l44 lab=VSS}
@@ -132,10 +132,10 @@ C {lab_pin.sym} 960 1200 0 0 {name=l110 lab=P1LOW}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1200 0 0 {name=xD2a VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1160 1200 0 0 {name=l111 lab=P1LOW}
 C {lab_pin.sym} 1240 1200 0 0 {name=l112 lab=D2_A}
-C {sg13g2_pr/rhigh.sym} 1500 1200 0 0 {name=RD2 w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1500 1200 0 0 {name=RD2 w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1170 0 0 {name=l113 lab=D2_A}
 C {lab_pin.sym} 1500 1230 0 0 {name=l114 lab=D2_B}
-T {P2 waits 10 ns after P1 and P1E} 1560 1150 0 0 0.2 0.2 {}
+T {P2 waits 15 ns after P1 and P1E} 1560 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CD2 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1170 0 0 {name=l115 lab=D2_B}
 C {lab_pin.sym} 1600 1230 0 0 {name=l116 lab=VSS}

@@ -180,3 +180,59 @@ gear's switch charge. A hold sees RAMP after the switches have opened, so
 the bench now samples at the end of ph1 of the following period. Run again
 that way at fast_hot, the same bench gave a worst DNL of 0.0004 LSB and
 coarse errors of -2.33 and -2.31 LSB.
+
+16. Coarse step short of 64 fine steps, by design
+================================================
+
+With one switch set per gear, 2 fF of wire load on each unit plate and wire
+loads on every net of tresa_phase and tresa_ls, the ten-period steps deck
+at tt gave a coarse step 2.88 LSB short of 64 fine steps. SUM fell by 130 mV
+at the instant the coarse SUM switches stopped conducting. SUM and VREF are
+shared by both gears, so 64 units move them 64 times further than one, and
+whatever they carry at a switch's turn-off is not the same per unit in both
+gears. The attempts, each on the steps deck at tt:
+
+1. The SUM-switch gate given an RC turn-off edge (about 65 ns, both lines
+   padded to about 260 fF, resistor ideal in a copy of the deck): -1.64 LSB.
+   SUM was then within 0.16 mV at the turn-off, but it dipped 14 mV earlier,
+   when the bottom switches opened while the SUM switches still conducted.
+2. A designed opening order: the bottom switch of a gear holds until its
+   SUM-switch gate is sensed low, so the top plate is cut off first and the
+   bottom plate's charge cannot reach SUM: -0.79 LSB.
+3. The same edge twice as slow: -0.79 LSB, so the edge was slow enough.
+   Diagnostic copies then gave -0.91 LSB with VREF from a stiff source,
+   -0.71 LSB with the fine trunk's wire load equal to the coarse one per
+   unit, and showed VREF falling 9.4 mV as the 64 ph1e switches cut off.
+   The rest is the channel charge of the top-plate switches, which the two
+   gears share out through SUM and VREF in different proportions.
+4. Every switch at the least width of its device (0.15 um a finger, from
+   0.5 um and 0.3 um): -0.14 LSB at tt and -0.25 LSB at fast_hot, with the
+   shaped edge now made by tresa_edge (rhigh and a 200 fF MIM). The extracted
+   core gave -0.26 LSB at tt.
+
+The rule in force: the SUM switch turns off on a shaped edge, the same in
+both gears, before the bottom switch opens, and the switches carry the least
+channel charge. The steps bench prints SUM and VREF at the turn-off of both
+gears, and project rows hold them within 1 mV.
+
+17. Steps deck stopped at slow_cold
+===================================
+
+The first steps run at slow_cold stopped with a time step too small at VREF
+at 9.230 us. That is 230 ns after a rising clock edge, where the coarse ph1e
+and ph1 switches turn on: 64 bottom plates charge from VSS to VREF through
+the 1 kOhm reference source. It follows the slow tail of the shaped SUM-switch
+edge, which is slowest at -40 C, and the 10 ns RC delay before ph1e, so the
+step had grown to its 2 ns limit. Breakpoints every 2 ns up to 200 ns after
+each rising edge left the stop at the same instant, since it lies beyond
+them. Up to 320 ns the run finished. The deck now places them there.
+
+18. A planted Miller-capacitor slip that no row catches
+=======================================================
+
+The first planted circuit fault typed the Miller capacitor on the NMOS
+output gate of tresa_ota at a tenth of its size. ota_loop at tt then gave
+88 to 105 deg of phase margin, more than the clean 76 to 82 deg, because
+the Miller capacitor on the PMOS output gate still compensates the loop.
+The patch stays in tests/faults as a listed miss, and the planted circuit
+fault is the hold PMOS typed ten times wide, which hold_droop_low catches.

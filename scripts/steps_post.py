@@ -161,6 +161,7 @@ def gear_figures(times, columns, gear, lsb):
         "gap_out_ns": (min(p1_on, p1e_on) - max(p2h_off, p2_off)) * 1e9,
     }
     terms["ph2_ns"] = sum(terms.values())
+    terms["p1e_lead_ns"] = (p1_off - p1e_off) * 1e9
     terms["bottom_lag_ns"] = (p2_off - p2h_off) * 1e9
     return sum_exc * 1e3, vref_exc * 1e3, terms
 
@@ -173,7 +174,9 @@ def figures(main_run, tight_run):
     for gear in ("fine", "coarse"):
         sum_exc, vref_exc, terms = gear_figures(times, columns, gear, fine)
         result += [("sum_exc_mv", sum_exc), ("vref_exc_mv", vref_exc)]
-        result += [(f"{gear}_{name}", value) for name, value in terms.items()]
+        result += [("gap_ns", terms["gap_in_ns"]), ("gap_ns", terms["gap_out_ns"])]
+        result += [(name, terms[name]) for name in ("ph2_ns", "p1e_lead_ns")]
+        result += [(f"{gear}_{name}", terms[name]) for name in ("settle_ns", "off_edge_ns", "bottom_lag_ns")]
     tight_fine, tight_err = step_figures(*tight_run)
     result += [("tol_diff_lsb", max(abs(tight_fine - fine) / fine, abs(tight_err - coarse_err)))]
     return result

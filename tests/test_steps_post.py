@@ -151,13 +151,18 @@ class StepsTest(unittest.TestCase):
         figures = as_dict(steps_post.figures(self.clean, self.clean))
         # ph1 off at 10 + 5/12 ns, P2 on at 21 + 1/3 ns; P2H stops at 1.0 V,
         # 69.70 ns into its fall, 64.70 ns after it leaves 95 %; P2 stops 120 + 2/3
-        for gear, size in (("fine", 1), ("coarse", 64)):
+        gap_in, gap_out = 21 + 1 / 3 - 10 - 5 / 12, 131 + 1 / 3 - 120 - 2 / 3
+        off_edge = 2.3 / 3.3 * 100 - 5
+        self.assertEqual(len(figures["gap_ns"]), 4)
+        for index, gear, size in ((0, "fine", 1), (1, "coarse", 64)):
             settle = 524 - (523 + 0.7 / 3.3) + TAU * 1e9 * math.log(8 * size)
-            self.assertAlmostEqual(figures[f"{gear}_gap_in_ns"][0], 21 + 1 / 3 - 10 - 5 / 12, places=3)
-            self.assertAlmostEqual(figures[f"{gear}_off_edge_ns"][0], 2.3 / 3.3 * 100 - 5, places=3)
-            self.assertAlmostEqual(figures[f"{gear}_gap_out_ns"][0], 131 + 1 / 3 - 120 - 2 / 3, places=3)
-            self.assertAlmostEqual(figures[f"{gear}_bottom_lag_ns"][0], 120 + 2 / 3 - 2.3 / 3.3 * 100 - 5, places=3)
-            self.assertAlmostEqual(figures[f"{gear}_settle_ns"][0], settle, delta=0.3)
+            self.assertAlmostEqual(figures["gap_ns"][2 * index], gap_in, places=3)
+            self.assertAlmostEqual(figures["gap_ns"][2 * index + 1], gap_out, places=3)
+            self.assertAlmostEqual(figures["p1e_lead_ns"][index], 10, places=3)
+            self.assertAlmostEqual(figures[f"{gear}_off_edge_ns"][0], off_edge, places=3)
+            self.assertAlmostEqual(figures[f"{gear}_bottom_lag_ns"][0], 120 + 2 / 3 - off_edge - 10, places=3)
+            self.assertAlmostEqual(figures[f"{gear}_settle_ns"][0], settle, delta=0.05)
+            self.assertAlmostEqual(figures["ph2_ns"][index], gap_in + settle + off_edge + gap_out, delta=0.05)
 
     def test_excursion_lands_in_its_gear_with_its_sign(self):
         for gear, dip, expected in (("c", 0.5, (0.0, -0.5)), ("f", -0.25, (0.25, 0.0))):
