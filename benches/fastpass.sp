@@ -6,6 +6,7 @@ TRESA fast pass: codes 0 644 1930 3213 4002 on channels 0 to 4
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
 .include $ROOT/netlist/tresa_drive.spice
+.include $ROOT/benches/breakpoints.spice
 .include $ROOT/netlist/tresa_demux.spice
 .include $ROOT/netlist/tresa_top.spice
 
@@ -171,19 +172,20 @@ xload7 vss vout7 vss vss sg13_hv_nmos w=1u l=1u
 * Run and figures
 * ---------------------------------------------------------------------------
 
-* Tolerances: reltol 1e-4 from the configuration, trtol 7 and a 20 ns largest
-* time step. XSPICE would cut trtol to 1 because of the sequencer's bridges,
-* which triples the run time, so xtrtol sets it back to its default.
-* KLU, a looser abstol or reltol, and trtol 20 each made runs stop with a
-* time step too small at VREF, so the default solver and tolerances stay.
+* Method and tolerances: gear and reltol 1e-4 from the configuration, trtol 7,
+* a largest step of 20 ns, and breakpoints near the clock edges. XSPICE would
+* cut trtol to 1 because of the sequencer's bridges, which triples the run
+* time, so xtrtol sets it back.
+xbp    0 step_breakpoints t0=0
 
 .control
 set num_threads=1
 set xtrtol=7
 save v(clk) v(rst_n) v(xtop.xdemux.gate4) v(xtop.rsth) v(xtop.sum) v(xtop.ramp) v(vdda) v(vddl) i(vdda) i(vddl)
 save v(xtop.xcore.xarray.f_top) v(xtop.xcore.xarray.c_top)
-save v(vout0) v(vout1) v(vout2) v(vout3) v(vout4)
+save v(vout0) v(vout1) v(vout2) v(vout3) v(vout4) v(vref)
 tran 2n 118u 0 20n uic
+rusage trantime totiter traniter tranpoints
 
 * Times on the switch gates, at half of their own swing
 meas tran vddl_v find v(vddl) at=3u
@@ -209,6 +211,8 @@ print power_uw
 * up to the end of the run, which takes in the reset after code 4002
 meas tran sum_min_v min v(xtop.sum) from=$&t_first
 meas tran sum_max_v max v(xtop.sum) from=$&t_first
+meas tran vref_min_v min v(vref) from=$&t_first
+meas tran vref_max_v max v(vref) from=$&t_first
 meas tran top_fine_max max v(xtop.xcore.xarray.f_top) from=$&t_first
 meas tran top_coarse_max max v(xtop.xcore.xarray.c_top) from=$&t_first
 let lv_max_v = top_fine_max

@@ -3,12 +3,13 @@
 * ramp.sp    Integrator ramp sampled once a period
 * ---------------------------------------------------------------------------
 
-* Tolerances: reltol 1e-4 from the configuration, trtol 7 and a maximum time
-* step of 20 ns.
+* Method and tolerances: gear and reltol 1e-4 from the configuration, trtol 7,
+* a largest step of 20 ns, and breakpoints near the clock edges.
 
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
 .include $ROOT/netlist/tresa_drive.spice
+.include $ROOT/benches/breakpoints.spice
 
 * supplies and reference, ramped from 0 V so that the run starts with uic
 vdda   VDDA 0 pwl(0 0 100n {vdd})
@@ -54,17 +55,19 @@ xhold6 RAMP VOUT6 0 VDDA VDDA 0 tresa_hold
 xhold7 RAMP VOUT7 0 VDDA VDDA 0 tresa_hold
 cw_demux RAMP 0 100f
 
-* The default solver and tolerances stay. KLU, a looser abstol or reltol, and
-* trtol 20 each stopped runs with a time step too small at VREF.
+* time-step control
+xbp    0 step_breakpoints t0=2u
 
 .control
 set num_threads=1
-save ramp sum
+save ramp sum vref
 tran 1n 163.6u 0 20n uic
-rusage totiter traniter tranpoints
+rusage trantime totiter traniter tranpoints
 
 meas tran sum_min_v min v(sum) from=2u
 meas tran sum_max_v max v(sum) from=2u
+meas tran vref_min_v min v(vref) from=2u
+meas tran vref_max_v max v(vref) from=2u
 
 * The level of period k is RAMP 20 ns before the clock falls in period k + 1,
 * on a 1 ns grid. By then the SUM switches of period k have opened and their

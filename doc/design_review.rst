@@ -8,8 +8,9 @@ TRESA design review
 The plan was reviewed before any circuit was drawn, by reading and hand
 calculation only. Each finding below gives the case that failed, its severity,
 the fix that the design now carries and the test or run that covers it. A
-second reading of the plan added the case reset-overlap. Later changes to the
-architecture get the same review.
+second reading of the plan added the case reset-overlap. The changes made
+after the first landing were reviewed the same way, and section 3 gives those
+findings.
 
 2. Findings
 ===========
@@ -57,8 +58,8 @@ which would carry the test does not exist yet, and the finding stands in
        formed from the level-shifted gate signals, so a slow level shifter
        cannot close a SUM switch while ph1e is on.
      - fastpass prints lv_max_v (highest top-plate level seen by the lv
-       switches) and sum_max_v. phase_gaps prints the gaps on the switch
-       gates.
+       switches) and sum_max_v. steps times the gaps on the switch
+       gates, row switch_gap.
    * - gear-glitch
      - A control that changes within the 5 ns gap lets a deselected gear see
        ph1 rise while ph2 is still high, shorting VREF to VSS and SUM to VREF.
@@ -66,8 +67,7 @@ which would carry the test does not exist yet, and the finding stands in
      - The sequencer steps on the falling clock edge. Its outputs pass
        latches in tresa_phase that are open only while ph1 is high, when
        selected and idle units are in the same state.
-     - fastpass and ramp change gear in every run. phase_gaps alternates the
-       gears every period.
+     - fastpass and ramp change gear in every run, and steps once.
    * - empty-pass
      - RST_N released with EN = 0. The pass never ended, the count ran past
        4095 and a later EN was never read.
@@ -127,3 +127,101 @@ which would carry the test does not exist yet, and the finding stands in
      - minor
      - OTA gain of at least 75 dB over 0.5 to 2.5 V, budgets split again.
      - ota_loop prints the DC loop gain at several output levels.
+
+3. Findings after the first landing
+===================================
+
+The first landing ran the whole circuit, and its runs changed the plan in
+five places (shared nodes, wire loads, one switch set per gear, step control
+of long decks, faults on short benches). One more reading of those changes
+gave the findings below. Figures name their bench and corner, and come from
+the schematic unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 28 24
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - shared-node
+     - SUM and VREF are shared by both gears, so 64 units move them 64 times
+       further than one. The coarse step was 2.88 LSB short of 64 fine steps
+       (steps, tt), with SUM 130 mV off its level when the coarse SUM
+       switches stopped conducting.
+     - serious
+     - tresa_edge shapes the turn-off of both SUM-switch lines (rhigh into
+       a 200 fF MIM, the fine line balanced by a MIM to the coarse line's
+       load), the bottom switch opens only after the SUM-switch gate is
+       sensed low, and every switch finger is of least width. SUM is within
+       0.2 mV and VREF within 2 uV at the turn-off, and the coarse error is
+       -0.14 LSB on the schematic and -0.26 LSB on the extracted core (steps,
+       tt). Failure log, section 16.
+     - Rows sum_settled_at_turn_off, vref_settled_at_turn_off, coarse_step,
+       coarse_step_mismatch, and core_coarse_step on the drawn core.
+   * - plate-loads
+     - The unit plates and the nets of tresa_phase and tresa_ls carried no
+       wire load, which moved the coarse step by 1.8 LSB when 2 fF was added.
+     - serious
+     - tresa_unit carries 2 fF on each plate, tresa_array its trunks and gate
+       lines, and tresa_phase, tresa_ls, tresa_edge and tresa_drive every
+       net. The drawn core replaces the estimates inside it with its
+       extraction (SUM 76 fF, VREF 76 fF, RAMP 124 fF of wiring).
+     - steps and ramp on the extracted core; the LVS schematic drops the
+       estimates.
+   * - ph2-budget
+     - A shaped turn-on edge would take microseconds, and a slow turn-off
+       adds its length to the phase.
+     - serious
+     - Only the turn-off is shaped. A 2 um PMOS turns the line on in about
+       2 ns. ph2 (gap, settling to 1/8 LSB, turn-off edge, gap) is 221 ns at
+       tt and 260 ns at slow_cold for the coarse gear (steps, extracted).
+     - Row ph2_budget (at most 500 ns), with each term printed by steps.
+   * - gap-by-conduction
+     - A gap sensed at a logic threshold can open while a slowly turned-off
+       switch still conducts.
+     - serious
+     - steps times every gap from the instant one switch stops conducting
+       to the instant the next starts, at thresholds from replica switch
+       devices at the run's corner. The crossing ff, 3.0 V, 125 C, bcs left
+       5.9 ns, so the three non-overlap delays of tresa_phase went from 10
+       to 15 ns. Gaps are now 15.4 ns at tt and 8.3 ns at fast_hot.
+     - Rows switch_gap and ph1e_lead (at least 5 ns), every corner.
+   * - breakpoint-window
+     - Breakpoints 4 to 32 ns or 64 ns after each clock edge do not reach
+       the shaped edge, which ends 230 ns after the rising edge at
+       slow_cold, and the steps deck stopped there (failure log, section 17).
+     - serious
+     - One shared breakpoint source (benches/breakpoints.spice) covers 320 ns
+       after each rising edge and 64 ns after each falling one, every 2 ns,
+       in steps, ramp and fastpass.
+     - Each long run of CI, recorded in the run record as finished or not.
+   * - rh-spread
+     - rhigh spreads too far for R_h across corners.
+     - minor
+     - R_h is rppd. The model, which takes R_h x C_h from a block run at each
+       corner, is not built yet.
+     - Hold rows; model_match not built yet.
+   * - ci-price
+     - CI was priced with guessed CPU per period, and an extracted core can
+       cost more.
+     - minor
+     - Magic gives the coarse switch set as 64 one-finger devices, which
+       doubled the CPU of the extracted steps deck. See the run record for
+       the measured CPU per period of each long run and the price of CI.
+     - Run record; .ci/run prints its wall time.
+   * - model-fault-cost
+     - The model bench holds a transistor fast pass, so a fault on a model
+       row reruns it at every corner.
+     - minor
+     - Aim the model fault at model_inl.
+     - Not built yet (model).
+   * - method-sensitivity
+     - Trap and gear gave coarse errors 0.055 LSB apart on one deck.
+     - minor
+     - steps reruns itself at reltol 1e-5 in every run. On the extracted
+       core at tt, gear and trap agree within 0.0003 LSB on the coarse error
+       and 0.02 uV on the fine step.
+     - Row steps_reltol (at most 0.05 LSB), every corner.

@@ -2,13 +2,17 @@
 # merge_fingers.py     Merge parallel MOS fingers of an extracted netlist
 # ---------------------------------------------------------------------------
 
-"""Join MOS devices that share model, length, gate, bulk and both diffusions.
+"""Join equal MOS devices in parallel into one instance with m set.
 
 Magic extracts the coarse switch set as 64 devices of one finger each, which
 costs the long transistor runs twice the CPU of the schematic's one device of
-64 fingers. Parallel fingers are merged into one device with the widths,
-diffusion areas and perimeters added and ng set to their count, as LVS
-merges them. Every other line is copied as it is.
+64 fingers. Devices in parallel with the same model and the same sizes,
+diffusion areas and perimeters (a flipped one with its areas swapped) become
+one instance with m set to their count, which the kit's device subcircuits
+pass on as a multiplier. Every other line is copied as it is.
+
+Merging into one device of many fingers instead (ng) changed the coarse step
+of the extracted core by 0.25 LSB, so it is not done.
 
 Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
 """
@@ -17,7 +21,7 @@ import re
 import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+SUMMED = ("w", "l", "ad", "as", "pd", "ps")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -62,45 +66,42 @@ def parse_mos(line):
 
 
 def merge(lines):
-    """The netlist with parallel fingers merged, as a list of lines."""
+    """The netlist with equal parallel devices merged, as a list of lines."""
     lines = join_continuations(lines)
-    groups, order, output = {}, [], []
+    groups, output = {}, []
     for line in lines:
         device = parse_mos(line)
         if device is None:
             output.append(line)
             continue
         name, (drain, gate, source, bulk), model, parameters = device
-        fingers = int(number(parameters.get("ng", "1")))
-        if fingers < 1:
-            raise NetlistError(f"{name}: ng {fingers}")
-        key = (model, parameters["l"], gate, bulk, frozenset((drain, source)))
-        rest = {k: v for k, v in parameters.items() if k not in SUMMED + ("l", "ng")}
+        if "m" in parameters:
+            raise NetlistError(f"{name}: already has m")
+        for key in SUMMED:
+            if key in parameters:
+                number(parameters[key])
+        flipped = drain > source
+        if flipped:
+            drain, source = source, drain
+            swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+            parameters = {swap.get(k, k): v for k, v in parameters.items()}
+        key = (model, gate, bulk, drain, source, tuple(sorted(parameters.items())))
         if key not in groups:
-            groups[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model, "l": parameters["l"],
-                           "rest": rest, "fingers": 0, **{k: 0.0 for k in SUMMED}}
-            order.append(key)
+            groups[key] = {"name": name, "count": 0}
             output.append(key)
-        group = groups[key]
-        if rest != group["rest"]:
-            raise NetlistError(f"{name}: parameters {rest} differ from {group['name']}'s {group['rest']}")
-        flipped = drain != group["nets"][0]
-        for parameter in SUMMED:
-            source_key = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(parameter) if flipped else None
-            group[parameter] += number(parameters.get(source_key or parameter, "0"))
-        group["fingers"] += fingers
+        groups[key]["count"] += 1
 
     result = []
     for item in output:
         if isinstance(item, str):
             result.append(item)
             continue
+        model, gate, bulk, drain, source, parameters = item
         group = groups[item]
-        drain, gate, source, bulk = group["nets"]
-        values = " ".join(f"{k}={group[k]:.6g}" for k in SUMMED)
-        extra = " ".join(f"{k}={v}" for k, v in group["rest"].items())
-        result.append(f"{group['name']} {drain} {gate} {source} {bulk} {group['model']} {values} "
-                      f"l={group['l']} ng={group['fingers']} {extra}".rstrip())
+        words = [group["name"], drain, gate, source, bulk, model] + [f"{k}={v}" for k, v in parameters]
+        if group["count"] > 1:
+            words.append(f"m={group['count']}")
+        result.append(" ".join(words))
     return result
 
 

@@ -31,24 +31,31 @@ class MergeTest(unittest.TestCase):
         with open(os.path.join(CASES, "extracted_fingers.spice")) as handle:
             return merge_fingers.merge(handle.read().splitlines())
 
-    def test_parallel_fingers_join_with_their_areas_on_the_right_side(self):
+    def test_equal_parallel_devices_join_with_a_multiplier(self):
         merged = devices(self.merged())
         self.assertEqual(sorted(merged), ["X0", "X3", "X4"])
         _, nets, model, parameters = merged["X0"]
-        self.assertEqual(nets, ["A", "G", "B", "VSS"])
-        self.assertEqual(parameters["ng"], "3")
-        self.assertAlmostEqual(float(parameters["w"]), 0.45e-6, places=15)
-        # X1 is flipped, so its source area lies on A, the drain of X0
-        self.assertAlmostEqual(float(parameters["ad"]), 150e-15, places=20)
-        self.assertAlmostEqual(float(parameters["as"]), 180e-15, places=20)
-        self.assertAlmostEqual(float(parameters["pd"]), 2.1e-6, places=15)
+        self.assertEqual(sorted((nets[0], nets[2])), ["A", "B"])
+        self.assertEqual(parameters["m"], "3")
+        self.assertEqual(parameters["w"], "0.15u")
+        # X1 is flipped, so its areas are swapped back before it is compared
+        area_of = {nets[0]: parameters["ad"], nets[2]: parameters["as"]}
+        self.assertEqual(area_of, {"A": "50f", "B": "60f"})
         self.assertEqual(parameters["pre_layout"], "0")
+        self.assertNotIn("m", merged["X3"][3])
+
+    def test_unequal_areas_stay_apart(self):
+        lines = [".subckt x A B G VSS",
+                 "X0 A G B VSS sg13_lv_nmos ad=50f as=60f w=0.15u l=0.13u",
+                 "X1 A G B VSS sg13_lv_nmos ad=55f as=60f w=0.15u l=0.13u", ".ends x"]
+        self.assertEqual(sorted(devices(merge_fingers.merge(lines))), ["X0", "X1"])
 
     def test_other_length_and_other_lines_stay(self):
         merged = self.merged()
         found = devices(merged)
         self.assertEqual(found["X3"][3]["l"], "0.26u")
         self.assertEqual(found["X4"][3]["ng"], "2")
+        self.assertEqual(found["X4"][1][1], "H")
         self.assertIn("C0 A VSS 1.5f", merged)
         self.assertEqual(merged[0], "* three fingers of one switch, one of them flipped, and an unrelated device")
 
