@@ -38,13 +38,13 @@ $(COSIM): rtl/tresa_seq.sv rtl/tresa_seq_cosim.sv
 # Main run: the specification's fast pass at typical
 # ---------------------------------------------------------------------------
 
-fastpass: netlists rtl
+fastpass: netlists rtl extract
 	signoff sim signoff/tresa.toml fastpass --corner tt
 	@echo "held levels (code, volts):"
 	@cat $(SIM_DIR).fastpass/spec/fastpass/tt/held.txt
 
 # The same pass from holds at 2.7 V, recorded in doc/runs.rst
-fastpass-high: netlists rtl
+fastpass-high: netlists rtl extract
 	signoff sim signoff/tresa.toml fastpass --corner tt --at hold_start=2.7
 	@cat $(SIM_DIR).fastpass/spec/fastpass/*/held.txt
 
@@ -53,10 +53,10 @@ fastpass-high: netlists rtl
 # faults after every other check, so it runs here and not in CI.
 FAULT := tests/faults/hold_resistor_unit_slip.patch
 
-fault-fastpass: netlists rtl
+fault-fastpass: netlists rtl extract
 	rm -rf build/fault && mkdir -p build/fault
 	git ls-files | tar -cf - -T - | tar -xf - -C build/fault
-	cd build/fault && patch -p1 < $(FAULT) && $(MAKE) netlists rtl
+	cd build/fault && patch -p1 < $(FAULT) && $(MAKE) netlists rtl extract
 	cd build/fault && signoff sim signoff/tresa.toml fastpass --corner tt | tee fault.log
 	@if grep -q '^row fast_pass_error_tt, missed' build/fault/fault.log; then \
 	  echo "the planted fault was caught"; \

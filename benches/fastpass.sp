@@ -173,7 +173,8 @@ xload7 vss vout7 vss vss sg13_hv_nmos w=1u l=1u
 * ---------------------------------------------------------------------------
 
 * Method and tolerances: gear and reltol 1e-4 from the configuration, trtol 7,
-* a largest step of 20 ns, and breakpoints near the clock edges. XSPICE would
+* a largest step of 5 ns (20 ns stopped the run at tt where ph1e rose), and
+* breakpoints near the clock edges. XSPICE would
 * cut trtol to 1 because of the sequencer's bridges, which triples the run
 * time, so xtrtol sets it back.
 xbp    0 step_breakpoints t0=0
@@ -182,9 +183,9 @@ xbp    0 step_breakpoints t0=0
 set num_threads=1
 set xtrtol=7
 save v(clk) v(rst_n) v(xtop.xdemux.gate4) v(xtop.rsth) v(xtop.sum) v(xtop.ramp) v(vdda) v(vddl) i(vdda) i(vddl)
-save v(xtop.xcore.xarray.f_top) v(xtop.xcore.xarray.c_top)
+save v(xtop.xcore.xarray_f_top) v(xtop.xcore.xarray_c_top)
 save v(vout0) v(vout1) v(vout2) v(vout3) v(vout4) v(vref)
-tran 2n 118u 0 20n uic
+tran 2n 118u 0 5n uic
 rusage trantime totiter traniter tranpoints
 
 * Times on the switch gates, at half of their own swing
@@ -213,8 +214,8 @@ meas tran sum_min_v min v(xtop.sum) from=$&t_first
 meas tran sum_max_v max v(xtop.sum) from=$&t_first
 meas tran vref_min_v min v(vref) from=$&t_first
 meas tran vref_max_v max v(vref) from=$&t_first
-meas tran top_fine_max max v(xtop.xcore.xarray.f_top) from=$&t_first
-meas tran top_coarse_max max v(xtop.xcore.xarray.c_top) from=$&t_first
+meas tran top_fine_max max v(xtop.xcore.xarray_f_top) from=$&t_first
+meas tran top_coarse_max max v(xtop.xcore.xarray_c_top) from=$&t_first
 let lv_max_v = top_fine_max
 if top_coarse_max > lv_max_v
   let lv_max_v = top_coarse_max

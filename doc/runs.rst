@@ -5,172 +5,327 @@ TRESA run record
 1. Source of the figures
 ========================
 
-Every figure below comes from the schematic, that is the kit's transistors
-and devices with estimated wire loads. No layout is drawn and no model exists
-yet. Each figure names the command that made it and its corner.
+Each figure below names the run that made it, its corner and its view. The
+view is the schematic (the kit's devices with estimated wire loads) or the
+extracted core (tresa_core drawn by ``layout/tresa_core.tcl`` and extracted
+by Magic with capacitance only, every other block as schematic). Since the
+core is drawn, every bench of ``signoff/tresa.toml`` that holds tresa_core
+simulates its extracted netlist, with the equal parallel fingers that Magic
+gives merged by ``scripts/merge_fingers.py`` (the steps deck at tt moved by
+0.0005 LSB on the coarse error with the merge). No model exists yet.
 
-2. Block benches at typical
-===========================
+2. Block benches
+================
 
-These runs used ``signoff sim signoff/tresa.toml BENCH --corner tt`` on the
-cells as committed. The table gives what each bench printed.
+These figures come from ``signoff sim signoff/tresa.toml ota_loop
+bias_startup droop noise ls_delay --corner tt,slow_cold,fast_hot`` on the
+schematic. The table gives the figures that rows hold, and the loop gain.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Figure
-     - Value
+     - tt
+     - slow_cold
+     - fast_hot
    * - ota_loop
-     - phase margin, six configurations
-     - 75.8 to 82.3 deg
+     - least phase margin of six configurations
+     - 75.7 deg
+     - 74.8 deg
+     - 75.3 deg
    * - ota_loop
-     - loop crossing
-     - 5.5 to 7.0 MHz
-   * - ota_loop
-     - DC loop gain at RAMP = 0.3 / 0.5 / 1.5 / 2.5 / 2.7 V
-     - 76.3 / 80.3 / 83.9 / 84.1 / 83.6 dB
+     - DC loop gain at RAMP = 0.3 / 1.5 / 2.7 V
+     - 76.3 / 83.9 / 83.6 dB
+     - 78.7 / 84.6 / 83.4 dB
+     - 70.3 / 82.3 / 82.0 dB
    * - bias_startup
      - start-up from a 10 us supply ramp
      - 8.12 us
-   * - bias_startup
-     - bias current
-     - 2.03 uA
+     - 8.34 us
+     - 7.96 us
+   * - droop
+     - hold at 0.3 V / 2.7 V over 600 us
+     - 0.013 / 0.000 LSB
+     - 0.001 / -0.002 LSB
+     - 3.62 / 0.48 LSB
+   * - droop
+     - hold at 0.3 V / 2.7 V over 4.1 ms (no row)
+     - 0.090 / -0.002 LSB
+     - 0.006 / -0.003 LSB
+     - 24.6 / 3.27 LSB
    * - noise
      - output noise after 4095 fine steps (estimate)
-     - 107 uV rms
-   * - droop
-     - hold at 0.3 V, 600 us / 4.1 ms
-     - 0.013 / 0.090 LSB
-   * - droop
-     - hold at 2.7 V, 600 us / 4.1 ms
-     - 0.000 / -0.002 LSB
-   * - droop
-     - pedestal at 0.3 / 1.5 / 2.7 V
-     - -1.29 / -0.59 / +0.18 LSB
-   * - phase_gaps
-     - ph1 to ph2 gap, on the switch gates
-     - 10.4 to 10.6 ns
-   * - phase_gaps
-     - ph2 to ph1 gap, on the switch gates
-     - 8.1 to 10.6 ns
-   * - phase_gaps
-     - ph1e ahead of ph1
-     - 10.2 ns
+     - 107 uV
+     - not printed
+     - 119 uV
    * - ls_delay
-     - level shifter rise / fall delay into 150 fF
-     - 1.10 / 0.60 ns
+     - rise / fall delay into 150 fF
+     - 1.18 / 0.62 ns
+     - 1.40 / 0.82 ns
+     - 1.16 / 0.56 ns
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and
-its devices are silent in transient, so the bench adds the sampled kT/C of
-Cu over 4095 steps (72.5 uV), the OTA's noise on SUM from ``.noise`` scaled
-by the square root of 4095 over 512 (182.8 uV on SUM) and the hold's own
-kT/C (75.3 uV).
+The noise figure is an estimate: ngspice has no periodic noise analysis, so
+the bench adds the sampled kT/C of Cu over 4095 steps, the OTA's noise on SUM
+from ``.noise`` and the hold's own kT/C. At slow_cold its check of the poly
+resistor noise fails, so it prints no total there (the row is set at tt).
+The 4.1 ms droop is the droop between refreshes in precise mode, which no
+row limits. At fast_hot it is 24.6 LSB, far from the 3 pA a hold that the
+plan aimed at.
 
-At fast_hot the hold droops by 3.62 LSB (hold at 0.3 V) and 0.48 LSB (hold at
-2.7 V) over 600 us, and by 24.6 and 3.27 LSB over 4.1 ms, from
-``signoff sim signoff/tresa.toml droop --corner fast_hot``. The 4.1 ms figure
-is the droop between refreshes in precise mode, which no row limits.
+3. Integrator steps
+===================
 
-3. Whole circuit
-================
-
-One run of the fastpass bench finished at tt, from holds at 0 V. It used the
-KLU solver and trtol 7, the select latches still sat in tresa_phase, and
-RST_N was released after 12 us instead of 3 us. The table gives what it
-printed.
+The steps bench runs ten periods (two of reset, four fine steps, four coarse
+steps) and prints the fine step, the coarse error, SUM and VREF at the
+instant each gear's SUM switches stop conducting, and the terms of ph2. It
+reruns itself at reltol 1e-5. The figures below come from ``signoff sim
+signoff/tresa.toml steps --corner C`` on the extracted core, and with
+``--schematic`` on the schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - held levels of codes 0, 644, 1930, 3213, 4002
-     - 0.29973, 0.68194, 1.44503, 2.20626, 2.67462 V
-   * - line's own LSB
-     - 593.4 uV
-   * - errors of codes 644, 1930, 3213
-     - +0.070, -0.031, -0.259 LSB
-   * - worst_err_lsb
-     - 0.26 LSB
-   * - cycles
-     - 111.5
-   * - power_uw
-     - 166 uW
-   * - sum_min_v, sum_max_v
-     - 0.078 V, 0.328 V
-   * - lv_max_v (highest top plate seen by the lv switches)
-     - 0.52 V
+   * - Corner, view
+     - Fine step
+     - Coarse error
+     - SUM at turn-off
+     - Least gap
+     - ph2 (coarse)
+     - reltol 1e-5 change
+   * - tt, schematic
+     - 589.9 uV
+     - -0.136 LSB
+     - -0.08 mV
+     - 15.3 ns
+     - 220 ns
+     - 0.010 LSB
+   * - tt, extracted
+     - 618.1 uV
+     - -0.261 LSB
+     - -0.20 mV
+     - 15.4 ns
+     - 221 ns
+     - 0.0008 LSB
+   * - slow_cold, extracted
+     - 610.6 uV
+     - -0.095 LSB
+     - -0.15 mV
+     - 18.6 ns (10 ns delays)
+     - 260 ns
+     - 0.0023 LSB
+   * - fast_hot, extracted
+     - 627.3 uV
+     - -0.488 LSB
+     - -0.21 mV
+     - 8.3 ns
+     - 164 ns
+     - 0.0019 LSB
 
-That run's SUM window ended with the last gate, before the reset that
-follows code 4002, so its sum_max_v does not include that reset. The bench
-now measures to the end of the run. The run took 2278 s of CPU for 127 us,
-about 18 s a clock period against a budget of 4 s.
+VREF moved by at most 2 uV at the turn-off in every run. The extracted core
+has a 5% larger fine step than the schematic, from the coupling of each top
+plate strap to its bottom plate (about 1.1 fF a unit in the extraction).
 
-On this commit, ``signoff run signoff/tresa.toml`` finished the fastpass run
-at fast_hot: held levels 0.30108, 0.67792, 1.43238, 2.18509 and 2.64846 V,
-errors of -0.15, -0.41 and -0.66 LSB (worst 0.66 LSB) from a line with an
-LSB of 586.8 uV, 111.5 cycles, 272 uW, the last gate open 1001 ns before the
-next reset, SUM between 0.067 and 1.715 V (the top during the reset after
-code 4002) and at most 0.50 V on the top plates that the lv switches see.
-That run took 2206 s of CPU, about 19 s a clock period, and the ramp run at
-fast_hot took 1793 s, about 11 s a clock period. The whole CI took 2209 s.
+The other integration method was compared once: the extracted deck at tt
+with trap in place of gear gave a coarse error of -0.2606 LSB against
+-0.2609 LSB and a fine step 0.02 uV apart. On the schematic at tt, the coarse
+set simulated as 64 devices of one finger gave -0.093 LSB against -0.136 LSB
+as one device of 64 fingers.
 
-Every other whole-circuit run stopped with a time step too small, mostly at
-VREF: with KLU at slow_cold and fast_hot, and with the default solver at tt
-(after 20 us), at slow_cold (after 29 us), from holds at 2.7 V (after 21 us,
-``make fastpass-high``) and in the planted-fault copy (after 11 us,
-``make fault-fastpass``). So neither recorded run has a result: the fast pass
-from holds at 2.7 V and the planted fault are not shown yet.
+The coarse error came down in four recorded attempts (failure log, section
+16), from -2.88 LSB with wire loads and fast edges to -0.14 LSB on the
+schematic at tt.
 
-4. Integrator steps
-===================
+4. Long runs
+============
 
-Runs of 10 periods (two reset, four fine steps, one reset, five coarse
-steps) gave the step sizes below, at tt, with the demultiplexer's open holds
-on RAMP and the real bias and phase generator.
+The ramp and fastpass decks run 161 and 118 clock periods. Their step
+control is gear at reltol 1e-4 with a largest step of 20 ns and the shared
+breakpoint source of ``benches/breakpoints.spice``. The table gives the runs
+made while the circuit was changed, each by ``signoff sim`` on the extracted
+core.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Fine step
-     - Coarse step less 64 fine
-   * - present cells, KLU
-     - 607.25 uV
-     - -1.48 LSB
-   * - F_P2H loaded with 90 fF (attempt 2)
-     - 619.1 uV
-     - -2.68 LSB
-   * - VREF decoupling 5.4 pF (attempt 3)
-     - 607.26 uV
-     - -1.51 LSB
-   * - VREF decoupling 13.5 pF, default solver
-     - 607.33 uV
-     - -1.52 LSB
+     - Finished
+     - CPU per period
+     - VREF range
+     - Figures
+   * - ramp, tt
+     - yes
+     - 5.8 s
+     - 0.289 to 0.312 V
+     - DNL 0.0015 LSB, coarse errors -0.262 and -0.268 LSB, mean step
+       617.9 uV
+   * - fastpass, tt
+     - no: time step too small at VREF at 111.125 us
+     - about 13 s
+     -
+     -
 
-A ramp of 10 periods with the default solver at tt gave seven fine steps
-between 607.24 and 607.34 uV after the first step following reset, which
-carries the reset switch's charge. With trtol 20 the same steps moved by
-less than 0.2 uV. These runs took about 12.6 s of CPU per clock period.
+The ramp deck of the first landing cost 11 to 13 s of CPU a period with 525
+MOS devices, and its fastpass deck about 19 s with 855. With one switch set
+per gear and the merged extraction, the ramp deck holds 288 MOS devices and
+the fastpass deck 618.
 
-Of the full ramp runs (161 periods) in ``signoff run signoff/tresa.toml``
-on this commit, only fast_hot finished. The others stop with a time step too
-small at VREF (tt after 20 us, slow_cold after 25 us, most mismatch samples
-within 20 us). At fast_hot the fine steps were 608.8, 608.7 and 608.5 uV in
-the bottom, middle and top windows and the coarse steps 37.54 mV. Its printed
-DNL (11.6 LSB) and coarse errors (-13.6 and -25.4 LSB) came from the bench
-sampling RAMP before the SUM switches open, which moved switch charge across
-every change of gear (failure log, section 15). With the bench mended,
-``signoff sim signoff/tresa.toml ramp --corner fast_hot --samples 0`` gave a
-worst DNL of 0.0004 LSB (mean fine step 608.64 uV) and coarse errors of
--2.33 LSB at the bottom and -2.31 LSB at the top.
+5. Crossings
+============
 
-5. Not run
+Each block's shortest bench ran once at the crossings of the
+specification's ranges, outside CI, through a configuration of its own that
+adds these corners (``signoff sim`` with ``--corner``), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDDA
+     - Temperature
+     - VDDL
+     - Passives
+   * - ss_hv_cold
+     - ss
+     - 3.6 V
+     - -40 C
+     - 1.32 V
+     - wcs
+   * - ff_lv_hot
+     - ff
+     - 3.0 V
+     - 125 C
+     - 1.08 V
+     - bcs
+   * - ss_lv_hot
+     - ss
+     - 3.0 V
+     - 125 C
+     - 1.08 V
+     - wcs
+   * - ss_bcs
+     - ss
+     - 3.0 V
+     - -40 C
+     - 1.08 V
+     - bcs
+   * - ff_wcs
+     - ff
+     - 3.6 V
+     - 125 C
+     - 1.32 V
+     - wcs
+
+The results follow, in the order of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_lv_hot
+     - ss_bcs
+     - ff_wcs
+     - Limit
+   * - ota_loop, least phase margin
+     - 75.7 deg
+     - 74.8 deg
+     - 76.0 deg
+     - 73.1 deg
+     - 76.9 deg
+     - 55 deg
+   * - bias_startup
+     - 8.57 us
+     - 7.50 us
+     - 7.53 us
+     - 8.31 us
+     - 8.07 us
+     - 20 us
+   * - steps, coarse error
+     - -0.132 LSB
+     - -0.197 LSB
+     - -0.120 LSB
+     - -0.098 LSB
+     - -0.206 LSB
+     - 1 LSB
+   * - steps, worst SUM at turn-off
+     - -0.064 mV
+     - -0.167 mV
+     - -0.145 mV
+     - -0.062 mV
+     - -0.108 mV
+     - 1 mV
+   * - steps, coarse ph2
+     - 273 ns
+     - 171 ns
+     - 260 ns
+     - 176 ns
+     - 267 ns
+     - 500 ns
+   * - steps, least gap
+     - 16.3 ns
+     - 8.5 ns
+     - 12.1 ns
+     - 14.7 ns
+     - 9.2 ns
+     - 5 ns
+   * - droop, hold at 0.3 V over 600 us
+     - 0.001 LSB
+     - 2.03 LSB
+     - 0.81 LSB
+     - 0.001 LSB
+     - 2.96 LSB
+     - 4 LSB at fast_hot
+   * - ls_delay, rise / fall
+     - 1.04 / 0.59 ns
+     - 1.46 / 0.70 ns
+     - 1.94 / 1.02 ns
+     - 1.40 / 0.82 ns
+     - 1.16 / 0.56 ns
+     -
+
+Two cases needed mending. At ff_lv_hot the gaps were 5.9 ns with the 10 ns
+non-overlap delays, 0.9 ns above the limit, so the delays became 15 ns and
+the ff_lv_hot and ss_bcs rows above come from a second run with them (8.5
+and 14.7 ns). The other steps columns ran with 10 ns delays. At ss_bcs the
+first steps run stopped with a time step too small before the breakpoints
+were placed, and finished with them. A separate bench of the phase gaps,
+timed at logic thresholds, showed a control latch of tresa_phase changing
+state early at ff_wcs at reltol 1e-4 (not at 1e-5, nor with trap or a 2 ns
+largest step), which put a gap at -11 ns. That bench is removed. The gaps are
+now timed by conduction in steps, whose tight-reltol rerun would show such a
+flip as a difference, and row switch_gap holds them at every corner.
+
+6. Planted faults
+=================
+
+Each fault is a patch that signoff applies to a copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row or check
+     - Result
+   * - hold PMOS typed 8 um wide (``tests/faults/hold_pmos_typed_wide.patch``)
+     - hold_droop_low
+     - 35.5 LSB against 3.62 LSB clean, caught (``signoff sim`` droop at
+       fast_hot on a patched copy)
+   * - one unit's straps left off (``tests/faults/fine_straps_left_off.patch``)
+     - lvs of tresa_core
+     - F_TOP and F_BOT unmatched, caught (``signoff run
+       signoff/tresa_core.toml``)
+   * - Miller capacitor typed 2 um wide (``tests/faults/miller_cap_typed_short.patch``)
+     - ota_phase_margin
+     - not caught: 88 to 105 deg against 76 to 82 deg clean. A listed miss,
+       not a [[fault]] (failure log, section 18)
+
+7. Not run
 ==========
 
-The following were not run. The crossings of the specification's ranges
-(slow and cold, fast and hot at low supply, passives against transistors)
-outside CI. A rerun of the step benches at ten times tighter reltol. Any
-extracted netlist, since tresa_core is not drawn. The model, the
+The following were not run in this record: the R_h slip of ``make
+fault-fastpass`` and the fast pass from holds at 2.7 V (``make
+fastpass-high``) on this circuit, a ramp at reltol 1e-5, and the model, the
 sequencer's bench around it, its reset test and its flow.

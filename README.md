@@ -10,16 +10,16 @@ clock and a 0.3 V reference.
 ```
                        VREF 0.3 V
                            |
-        +---------- tresa_core --------------------------+
+        +---------- tresa_core (drawn) ------------------+
         |  tresa_array           tresa_cint              |
         |  1 fine + 64 coarse    C_int = 512 Cu, reset   |
         |  units, dummies   SUM +------||------+         |
-        |          ---------->--+              |         |      tresa_demux
+        |  switch sets ------>--+              |         |      tresa_demux
         |                       +--(-)         |         |      8 x (latch, tresa_ls, tresa_hold)
         |            VREF ---------(+) tresa_ota +------ RAMP --R_h--TG--> VOUT0 ... VOUT7
         +------------------------------------------------+
               ^ ph1 ph1e ph2 (per gear)     ^ reset         ^ channel gates
-        tresa_phase (non-overlap, latches, level shifters) <--- tresa_seq (SystemVerilog)
+        tresa_drive: tresa_phase, tresa_ls, tresa_edge  <--- tresa_seq (SystemVerilog)
               ^ CLK 1 MHz                       ^ RST_N MODE EN[7:0] CODE0..CODE7[11:0]
         tresa_bias (constant gm, start-up) ---> OTA bias
 ```
@@ -91,12 +91,23 @@ of the specification (codes 0, 644, 1930, 3213 and 4002) takes 112 periods
 with its reset, the longest fast pass of eight codes takes 585 and a precise
 pass to code 4095 takes 4120.
 
+A step ends as follows. When CLK rises, the selected gear's SUM switches
+turn off on a shaped edge (tresa_edge, about 65 ns to cut-off at tt), the
+same in both gears, so that SUM and VREF are settled to within a fraction of
+a millivolt when the switches stop conducting. The bottom-plate switch opens
+only after the SUM-switch gate is sensed low, and ph1 follows 15 ns later.
+The turn-on edges stay fast, so ph2 (gap, settling, turn-off edge, gap) is
+about 220 ns at tt and 260 ns at slow_cold for a coarse step. Every switch
+finger is of least width, because the channel charge that the two gears
+share out through SUM and VREF is what sets the coarse step apart from 64
+fine ones.
+
 ## 4. Set-up and use
 
 Two commands do all the set-up and work on a fresh machine of this kind,
 from the root of a clone. The tools (xschem, ngspice with d_cosim, Icarus
-Verilog, signoff) and the IHP SG13G2 kit under `$PDK_ROOT` are those of the
-machine.
+Verilog, Magic, KLayout's Python module, signoff) and the IHP SG13G2 kit
+under `$PDK_ROOT` are those of the machine.
 
 | Command | What it does |
 |---|---|
@@ -126,10 +137,11 @@ The sources are arranged as follows.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | Leaf cells in xschem, netlisted into `build/spice/` |
-| `netlist/` | Hand-written array, core and demultiplexer, and the top level written by `scripts/make_top.py` |
+| `cells/` | Leaf cells in xschem, netlisted into `build/spice/`, and the switch set in hand-written SPICE |
+| `netlist/` | Hand-written array, core, drivers and demultiplexer, and the top level written by `scripts/make_top.py` |
+| `layout/` | The Magic Tcl script that draws tresa_core |
 | `rtl/` | The sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks, one for each bench of `signoff/tresa.toml` |
-| `scripts/` | Post scripts of the fastpass and ramp benches, and the top-level generator |
+| `benches/` | ngspice decks, one for each bench of `signoff/tresa.toml`, and the shared breakpoint source of the long decks |
+| `scripts/` | Post scripts of the fastpass, ramp and steps benches, the finger merge of the extracted core, the layout helpers and the top-level generator |
 | `tests/` | Unit tests, test inputs in `tests/cases/`, the sequencer's Icarus test, planted faults |
-| `doc/` | Design review, run record and failure log |
+| `doc/` | Design review, run record, failure log and the picture of the drawn core |
