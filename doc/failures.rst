@@ -236,3 +236,22 @@ output gate of tresa_ota at a tenth of its size. ota_loop at tt then gave
 the Miller capacitor on the PMOS output gate still compensates the loop.
 The patch stays in tests/faults as a listed miss, and the planted circuit
 fault is the hold PMOS typed ten times wide, which hold_droop_low catches.
+
+19. Fast pass stopped at tt where ph1e rose
+===========================================
+
+With the breakpoints of section 17 and a largest step of 20 ns, the fast
+pass at tt stopped with a time step too small at VREF at 111.125 us. A rerun
+that saved the phase generator's nets stopped at the same instant, 125 ns
+after a rising clock edge of a fine step: the fine SUM-switch line had
+fallen to 0.40 V, the bottom switch had opened, the RC node of the ph1e delay
+was crossing its inverter's threshold and ph1e was about to rise. The step
+was 0.38 ns, inside the breakpoint window, so the step size at the edge was
+not the cause. Three candidates were run on the whole pass at tt:
+
+1. A largest step of 5 ns: finished, 111.5 cycles, worst error 0.37 LSB,
+   13.6 s of CPU a period, the same as the run that stopped.
+2. Damped trap (xmu 0.49): stopped at 74.13 us, at 23.7 s a period.
+3. Breakpoints every 1 ns in the same windows: see the run record.
+
+The long decks now take a largest step of 5 ns.
