@@ -4,8 +4,9 @@
 * ---------------------------------------------------------------------------
 
 * Method and tolerances: gear and reltol 1e-4 from the configuration, trtol 7,
-* a largest step of 5 ns, and breakpoints near the clock edges. With a 20 ns
-* largest step the fast pass at tt stopped where ph1e rose.
+* a largest step of 2 ns, and breakpoints near the clock edges. With 20 ns the
+* fast pass at tt stopped where ph1e rose, with 5 ns one mismatch sample of
+* this deck stopped at the same place (failure log, sections 19 and 20).
 
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
@@ -62,7 +63,7 @@ xbp    0 step_breakpoints t0=2u
 .control
 set num_threads=1
 save ramp sum vref
-tran 1n 163.6u 0 5n uic
+tran 1n 163.6u 0 2n uic
 rusage trantime totiter traniter tranpoints
 
 meas tran sum_min_v min v(sum) from=2u

@@ -252,6 +252,19 @@ not the cause. Three candidates were run on the whole pass at tt:
 1. A largest step of 5 ns: finished, 111.5 cycles, worst error 0.37 LSB,
    13.6 s of CPU a period, the same as the run that stopped.
 2. Damped trap (xmu 0.49): stopped at 74.13 us, at 23.7 s a period.
-3. Breakpoints every 1 ns in the same windows: see the run record.
+3. Breakpoints every 1 ns in the same windows: stopped by hand after 34 min
+   of CPU, unfinished, to free the machine for the CI run.
 
-The long decks now take a largest step of 5 ns.
+The long decks took a largest step of 5 ns from then on (section 20).
+
+20. Ramp mismatch sample stopped with a 5 ns largest step
+========================================================
+
+In the first CI run with the 5 ns largest step, the ramp of mismatch sample
+6 stopped with a time step too small at VREF at 8.111 us. That is 111 ns
+after the rising clock edge of a fine step, the instant at which ph1e rises
+at tt in the rerun of section 19. A copy of that deck cut to 12 us stopped at
+the same instant, and finished with a largest step of 2 ns, of 1 ns, or with
+2 fF from every node to ground (cshunt). The ramp and fastpass decks now take
+2 ns, as the steps deck does. Which long runs of CI finish with it is kept in
+the run record.
