@@ -93,9 +93,10 @@ which would carry the test does not exist yet, and the finding stands in
      - serious
      - Rows share benches, ten mismatch samples, faults aimed at short
        benches, and a budget of 4 s of CPU per period.
-     - The CPU time per period of one typical fastpass run (18 s) and of
-       short ramp runs (12.6 s) is kept in the run record, both well over
-       the 4 s budget. ``.ci/run`` prints its wall time.
+     - The run record keeps the CPU per period of every long run of CI:
+       about 7 s for the ramp and 16 s for the fast pass on the extracted
+       core, over the 4 s budget, and CI takes about 55 minutes on 8 cores.
+       ``.ci/run`` prints its wall time.
    * - precise-droop
      - Precise mode refreshes every 4.1 ms, so a hold droops about seven
        times its 600 us figure.
@@ -196,7 +197,10 @@ the schematic unless they say extracted.
      - serious
      - One shared breakpoint source (benches/breakpoints.spice) covers 320 ns
        after each rising edge and 64 ns after each falling one, every 2 ns,
-       in steps, ramp and fastpass.
+       in steps, ramp and fastpass, and the long decks take a largest step
+       of 2 ns. 13 of the 16 long runs of CI finish. The fast pass at
+       slow_cold and two ramp mismatch samples still stop where ph1e rises
+       (failure log, section 21), so their rows are pending as tool rows.
      - Each long run of CI, recorded in the run record as finished or not.
    * - rh-spread
      - rhigh spreads too far for R_h across corners.
@@ -209,8 +213,11 @@ the schematic unless they say extracted.
        cost more.
      - minor
      - Magic gives the coarse switch set as 64 one-finger devices, which
-       doubled the CPU of the extracted steps deck. See the run record for
-       the measured CPU per period of each long run and the price of CI.
+       doubled the CPU of the extracted steps deck, so the benches simulate
+       equal parallel devices merged with a multiplier (0.0005 LSB of
+       difference on the steps deck). The extracted ramp at slow_cold costs
+       7.3 s a period, and the CI set about 6 h of CPU, about 50 minutes on
+       8 cores.
      - Run record; .ci/run prints its wall time.
    * - model-fault-cost
      - The model bench holds a transistor fast pass, so a fault on a model

@@ -268,3 +268,19 @@ the same instant, and finished with a largest step of 2 ns, of 1 ns, or with
 2 fF from every node to ground (cshunt). The ramp and fastpass decks now take
 2 ns, as the steps deck does. Which long runs of CI finish with it is kept in
 the run record.
+
+21. Long runs that still stop with a 2 ns largest step
+======================================================
+
+In the CI run with the 2 ns largest step (run record, section 4), 13 of 16
+long runs finished. Three stopped with a time step too small at VREF: the
+ramps of mismatch samples 5 and 6 at 137.125 and 139.111 us, and the fast
+pass at slow_cold at 39.241 us, 240 ns after a rising clock edge, where ph1e
+rises at slow_cold. The ramp stops lie 125 and 111 ns after a rising edge,
+where ph1e rises at tt. The copy of the project with the planted R_h slip
+(``make fault-fastpass``) stopped at 8.001 us, 0.7 ns after a rising edge.
+These stops were not rerun with saved nets, so what each Newton attempt
+met is not known beyond its instant. Their rows stand in ``signoff/pending``
+with reasons that start with "tool:". Each stop so far falls where ph1e or
+the clock edge switches the phase lines of a gear, which is where the next
+attempt at step control or at a gentler ph1e edge should look.

@@ -80,8 +80,8 @@ The steps bench runs ten periods (two of reset, four fine steps, four coarse
 steps) and prints the fine step, the coarse error, SUM and VREF at the
 instant each gear's SUM switches stop conducting, and the terms of ph2. It
 reruns itself at reltol 1e-5. The figures below come from ``signoff sim
-signoff/tresa.toml steps --corner C`` on the extracted core, and with
-``--schematic`` on the schematic.
+signoff/tresa.toml steps --corner C`` on the extracted core (slow_cold from
+the CI run of section 4), and with ``--schematic`` on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -109,18 +109,18 @@ signoff/tresa.toml steps --corner C`` on the extracted core, and with
      - 0.0008 LSB
    * - slow_cold, extracted
      - 610.6 uV
-     - -0.095 LSB
+     - -0.096 LSB
      - -0.15 mV
-     - 18.6 ns (10 ns delays)
-     - 260 ns
-     - 0.0023 LSB
+     - 26.6 ns
+     - 276 ns
+     - 0.0014 LSB
    * - fast_hot, extracted
      - 627.3 uV
      - -0.488 LSB
      - -0.21 mV
      - 8.3 ns
      - 164 ns
-     - 0.0019 LSB
+     - 0.0028 LSB
 
 VREF moved by at most 2 uV at the turn-off in every run. The extracted core
 has a 5% larger fine step than the schematic, from the coupling of each top
@@ -140,10 +140,13 @@ schematic at tt.
 ============
 
 The ramp and fastpass decks run 161 and 118 clock periods. Their step
-control is gear at reltol 1e-4 with a largest step of 20 ns and the shared
-breakpoint source of ``benches/breakpoints.spice``. The table gives the runs
-made while the circuit was changed, each by ``signoff sim`` on the extracted
-core.
+control is gear at reltol 1e-4 with a largest step of 2 ns and the shared
+breakpoint source of ``benches/breakpoints.spice``, chosen after the stops of
+failure log sections 19 and 20. The table gives every long run of one
+``.ci/run`` on a clean clone of the commit that introduced that step control
+(empty HOME, CI=true; 54 min of wall time, the first minutes shared with
+other runs). Every run is on the extracted core. CPU is ngspice's transient
+time over the simulated periods.
 
 .. list-table::
    :header-rows: 1
@@ -155,20 +158,65 @@ core.
      - Figures
    * - ramp, tt
      - yes
-     - 5.8 s
+     - 7.2 s
      - 0.289 to 0.312 V
-     - DNL 0.0015 LSB, coarse errors -0.262 and -0.268 LSB, mean step
-       617.9 uV
+     - DNL 0.0016 LSB, coarse errors -0.263 and -0.268 LSB
+   * - ramp, slow_cold
+     - yes
+     - 7.3 s
+     - 0.289 to 0.310 V
+     - DNL 0.021 LSB, coarse errors -0.116 and -0.132 LSB
+   * - ramp, fast_hot
+     - yes
+     - 6.9 s
+     - 0.287 to 0.314 V
+     - DNL 0.0005 LSB, coarse errors -0.489 and -0.489 LSB
+   * - ramp, samples 1 to 4 and 7 to 10
+     - yes
+     - 6.3 to 7.1 s
+     - 0.289 to 0.313 V
+     - DNL at most 0.0019 LSB, coarse errors -0.76, -0.39, -0.60, -0.52,
+       -0.76, -0.63, -0.33 and -0.36 LSB (worst of each pair)
+   * - ramp, samples 5 and 6
+     - no: time step too small at VREF at 137.125 and 139.111 us
+     - 13.5 s
+     - 0.289 to 0.313 V
+     -
    * - fastpass, tt
-     - no: time step too small at VREF at 111.125 us
-     - about 13 s
+     - yes
+     - 16.1 s
+     - 0.289 to 0.312 V
+     - worst error 0.38 LSB, 111.5 cycles, 168 uW, last gate open 1001 ns
+       before the reset, SUM 0.065 to 1.79 V, lv top plates at most 0.44 V
+   * - fastpass, fast_hot
+     - yes
+     - 15.8 s
+     - 0.287 to 0.314 V
+     - worst error 0.17 LSB, 111.5 cycles, 275 uW, SUM 0.052 to 1.78 V
+   * - fastpass, slow_cold
+     - no: time step too small at VREF at 39.241 us
+     - 36 s
+     - 0.290 to 0.310 V
      -
-     -
+
+So 13 of the 16 long runs finished. Before the last change (a 5 ns largest
+step) the same CI set had stopped in ramp samples 6 and 7 (8.11 and 39.1 us)
+of the eight samples that were reached, and with 20 ns the fast pass at tt
+stopped (failure log, section 19). The highest SUM of 1.79 V falls in the
+reset after code 4002, where the hv SUM switches carry it.
 
 The ramp deck of the first landing cost 11 to 13 s of CPU a period with 525
 MOS devices, and its fastpass deck about 19 s with 855. With one switch set
 per gear and the merged extraction, the ramp deck holds 288 MOS devices and
-the fastpass deck 618.
+the fastpass deck 618. The extracted core with Magic's one-finger devices
+cost about twice the CPU of the merged one on the steps deck. The extracted
+ramp at slow_cold costs 7.3 s a period, so the CI set (13 ramps, 3 fast
+passes, 6 steps runs and the short benches) is about 6 h of CPU, or about 50
+minutes on 8 cores.
+
+The fast pass from holds at 2.7 V (``make fastpass-high``, tt) finished with
+a worst error of 0.37 LSB, 111.5 cycles, SUM from 0.065 to 1.79 V and at most
+0.44 V on the top plates that the lv switches see.
 
 5. Crossings
 ============
@@ -317,6 +365,11 @@ Each fault is a patch that signoff applies to a copy.
      - lvs of tresa_core
      - F_TOP and F_BOT unmatched, caught (``signoff run
        signoff/tresa_core.toml``)
+   * - R_h typed ten times short (``tests/faults/hold_resistor_unit_slip.patch``,
+       ``make fault-fastpass``)
+     - fast_pass_error_tt
+     - not shown: the fast pass of the patched copy stopped with a time step
+       too small at VREF at 8.001 us (failure log, section 21)
    * - Miller capacitor typed 2 um wide (``tests/faults/miller_cap_typed_short.patch``)
      - ota_phase_margin
      - not caught: 88 to 105 deg against 76 to 82 deg clean. A listed miss,
@@ -325,7 +378,7 @@ Each fault is a patch that signoff applies to a copy.
 7. Not run
 ==========
 
-The following were not run in this record: the R_h slip of ``make
-fault-fastpass`` and the fast pass from holds at 2.7 V (``make
-fastpass-high``) on this circuit, a ramp at reltol 1e-5, and the model, the
-sequencer's bench around it, its reset test and its flow.
+The following were not run in this record: a ramp at reltol 1e-5 (the steps
+deck reruns itself at reltol 1e-5 in every run instead), reruns of the three
+stops of section 4 with saved nets, and the model, the sequencer's bench
+around it, its reset test and its flow.

@@ -27,35 +27,54 @@ clock and a 0.3 V reference.
 
 ## 1. Results
 
-TRESA is at its first cut: every block is on transistors of the kit and the
-whole circuit has run on the schematic at the typical corner. The table gives
-each row of the specification with the best figure so far, the run that made
-it, its corner and its source. Every figure comes from the schematic (kit
-transistors with estimated wire loads), because no layout is drawn and no
-model exists yet. The status column is that of `signoff run
-signoff/tresa.toml` on this commit.
+Every block is on transistors of the kit, and tresa_core is drawn, passes
+DRC and LVS, and is simulated from its extraction wherever a bench holds it.
+The table gives each row of the specification with its figure at the worst
+corner of the CI run on this commit (`signoff run signoff/tresa.toml`, run
+record section 4), its margin and its view: extracted means tresa_core from
+its layout with the other blocks as schematic. Rows that ngspice could not
+finish everywhere are pending with a reason that starts with "tool:" in
+`signoff/pending`.
 
-| Row | Limit | Best figure | Run | Corner | Status |
+| Row | Limit | Worst figure | Corner | Margin | View | Status |
+|---|---|---|---|---|---|---|
+| fast_pass_error_tt | 3 LSB | 0.38 LSB | tt | 2.62 LSB | extracted | met |
+| fast_pass_error | 3 LSB | 0.38 LSB (tt), 0.17 LSB (fast_hot) | tt | 2.62 LSB | extracted | pending, tool: the slow_cold run stops |
+| fast_pass_cycles | 120 cycles | 111.5 cycles | tt, fast_hot | 8.5 cycles | extracted | pending, tool: the slow_cold run stops |
+| power | 600 uW | 168 uW | tt | 432 uW | extracted | met |
+| ota_phase_margin | 55 deg | 74.8 deg | slow_cold | 19.8 deg | schematic | met |
+| bias_startup | 20 us | 8.34 us | slow_cold | 11.7 us | schematic | met |
+| fine_dnl | 0.5 LSB | 0.021 LSB | slow_cold | 0.48 LSB | extracted | met |
+| fine_dnl_mismatch | 0.5 LSB | 0.0019 LSB in 8 of 10 samples | tt | 0.50 LSB | extracted | pending, tool: 2 samples stop |
+| coarse_step | 1 LSB | -0.49 LSB | fast_hot | 0.51 LSB | extracted | met |
+| coarse_step_mismatch | 1 LSB | -0.76 LSB in 8 of 10 samples | tt | 0.24 LSB | extracted | pending, tool: 2 samples stop |
+| hold_droop_low | 4 LSB | 3.62 LSB | fast_hot | 0.38 LSB | schematic | met |
+| hold_droop_high | 4 LSB | 0.48 LSB | fast_hot | 3.52 LSB | schematic | met |
+| model_match, model_inl | 1 and 4 LSB | none | | | | pending: the model is not built yet |
+| noise_stretch (stretch) | 150 uV | 107 uV, an estimate | tt | 43 uV | extracted | met |
+| seq_* | | none | | | | pending: the sequencer's bench and flow are not built yet |
+
+The project's own rows follow, from the same run. The steps rows are met in
+both gears at every corner.
+
+| Row | Limit | Worst figure | Corner | View | Status |
 |---|---|---|---|---|---|
-| fast_pass_error_tt | 3 LSB | 0.26 LSB | fastpass, an earlier finished run with KLU (run record, section 3) | tt | pending: the CI run stops with a time step too small at VREF |
-| fast_pass_error | 3 LSB | 0.66 LSB at fast_hot, 0.26 LSB at tt | fastpass in the CI run (fast_hot), earlier run (tt) | fast_hot, tt | pending: the tt and slow_cold runs stop at VREF |
-| fast_pass_cycles | 120 cycles | 111.5 cycles | fastpass in the CI run | fast_hot | pending, as above |
-| power | 600 uW | 166 uW | fastpass, earlier run | tt | pending, as above |
-| ota_phase_margin | 55 deg | 74.9 deg | ota_loop | all three | met |
-| bias_startup | 20 us | 8.3 us | bias_startup | all three | met |
-| fine_dnl | 0.5 LSB | 0.0004 LSB | ramp | fast_hot | pending: the ramp runs at tt and slow_cold stop at VREF |
-| coarse_step | 1 LSB | -1.48 LSB (tt), -2.33 LSB (fast_hot) | 10-period ramp (tt), ramp (fast_hot) | tt, fast_hot | pending: missed, cause not found |
-| hold_droop_low, hold_droop_high | 4 LSB | 3.62 and 0.48 LSB | droop | fast_hot | met |
-| model_match, model_inl | 1 and 4 LSB | none | model not built yet | | pending |
-| noise_stretch (stretch) | 150 uV | 107 uV, an estimate | noise | tt | met |
-| seq_* | | none | sequencer bench and flow not built yet | | pending |
+| gate_open_before_reset | at least 100 ns | 1001 ns | tt, fast_hot | extracted | pending, tool: the slow_cold run stops |
+| sum_settled_at_turn_off | within 1 mV | -0.21 mV | fast_hot | extracted | met |
+| vref_settled_at_turn_off | within 1 mV | -0.001 mV | tt | extracted | met |
+| switch_gap | at least 5 ns | 8.25 ns | fast_hot | extracted | met |
+| ph1e_lead | at least 5 ns | 8.25 ns | fast_hot | extracted | met |
+| ph2_budget | at most 500 ns | 276 ns | slow_cold | extracted | met |
+| steps_reltol | at most 0.05 LSB | 0.0028 LSB | fast_hot | extracted | met |
+| core_coarse_step (tresa_core) | within 1 LSB | -0.49 LSB | fast_hot | extracted | met |
+| core_area (tresa_core) | at most 60000 um2 | 25262 um2 | | layout | met |
 
-The mismatch rows (fine_dnl_mismatch, coarse_step_mismatch) stand with their
-corner rows. The project's own row gate_open_before_reset (the last gate opens
-at least 100 ns before the reset that follows) gave 1001 ns at fast_hot and
-is pending with the other whole-circuit rows. The sequencer's own Icarus test passes: the specification's
-fast pass takes 112 periods, the worst set of eight codes 585 and a precise
-pass to 4095 takes 4120.
+tresa_core passes DRC and LVS (`signoff run signoff/tresa_core.toml`, SIGNOFF
+PASS). The planted circuit fault (the hold PMOS typed ten times wide) fails
+hold_droop_low, and the planted layout fault (the fine unit's straps left off)
+fails LVS. The sequencer's own Icarus test passes: the specification's fast
+pass takes 112 periods, the worst set of eight codes 585 and a precise pass
+to 4095 takes 4120.
 
 ## 2. Pins
 
@@ -111,15 +130,15 @@ under `$PDK_ROOT` are those of the machine.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem cells, compiles the sequencer for ngspice's d_cosim, and runs the specification's fast pass on transistors at the typical corner, printing the five held levels (about 45 minutes). The whole-circuit run now stops with a time step too small at VREF (run record, section 3) |
+| `make` | Netlists the cells, draws and extracts tresa_core, compiles the sequencer for ngspice's d_cosim, and runs the specification's fast pass on transistors at the typical corner, printing the five held levels (about 32 minutes) |
 | `make test` | Runs the unit tests of the post scripts, the Icarus test of the sequencer, and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs the Debian packages that the build calls, checks that the
 tools are there, runs `make test` and prints its own wall time. Two longer
 runs are make targets whose results are kept in the run record:
 `make fastpass-high` (the fast pass from holds at 2.7 V) and
-`make fault-fastpass` (the planted circuit fault on a copy, which must make
-fast_pass_error_tt fail).
+`make fault-fastpass` (R_h typed ten times short, on a copy, which must make
+fast_pass_error_tt fail). The CI run takes about 55 minutes on 8 cores.
 
 ## 5. Sign-off
 
@@ -129,7 +148,9 @@ and holds each figure to the specification. Only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, with its reason. The list also names
 every part that is not built yet: the real-number model, the sequencer's own
-bench, reset test and flow, the drawn core, and the planted faults.
+bench, reset test and flow, and the planted faults of the model and the
+logic. The drawn core has a configuration of its own,
+`signoff/tresa_core.toml`, with DRC, LVS and one row on the extracted core.
 
 ## 6. Files
 
