@@ -47,10 +47,11 @@ def run_folder():
     return folder
 
 
-def main(compute, filename):
-    """Print the figures that compute() returns from the run's table, or fail."""
+def main(compute, *filenames):
+    """Print the figures that compute() returns from the run's tables, or fail."""
     try:
-        figures = compute(os.path.join(run_folder(), filename))
+        folder = run_folder()
+        figures = compute(*(os.path.join(folder, name) for name in filenames))
     except LevelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

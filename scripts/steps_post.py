@@ -20,7 +20,7 @@ import math
 import os
 import sys
 
-from levels import LevelError, run_folder
+from levels import LevelError, main
 
 PERIOD = 1e-6
 FIRST_EDGE = 2e-6
@@ -182,17 +182,9 @@ def figures(main_run, tight_run):
     return result
 
 
-def main():
-    try:
-        folder = run_folder()
-        result = figures(read_waves(os.path.join(folder, "steps.txt")), read_waves(os.path.join(folder, "steps_tight.txt")))
-    except LevelError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result:
-        print(f"{name} = {value:.6g}")
-    return 0
+def compute(main_path, tight_path):
+    return figures(read_waves(main_path), read_waves(tight_path))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(compute, "steps.txt", "steps_tight.txt"))
