@@ -284,3 +284,13 @@ met is not known beyond its instant. Their rows stand in ``signoff/pending``
 with reasons that start with "tool:". Each stop so far falls where ph1e or
 the clock edge switches the phase lines of a gear, which is where the next
 attempt at step control or at a gentler ph1e edge should look.
+
+On the circuit before the shaped SUM-switch edge (one switch set per gear,
+wire loads, 10 ns delays), damped trap (xmu 0.49) with breakpoints every 2 ns
+for 64 ns after each clock edge finished all 16 long runs of the CI set in
+hand runs of the signoff decks, and saving the nets before six gear stops
+showed each failing attempt spanning the switching of the inverter at the end
+of an RC delay of tresa_phase (ph1e after D1, the ph2 gates after D2). Its
+coarse errors were 0.04 LSB off gear at reltol 1e-5 at tt. With the shaped
+edge, damped trap stopped the fast pass at tt (section 19), so it was not
+taken over.

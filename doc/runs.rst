@@ -145,8 +145,11 @@ breakpoint source of ``benches/breakpoints.spice``, chosen after the stops of
 failure log sections 19 and 20. The table gives every long run of one
 ``.ci/run`` on a clean clone of the commit that introduced that step control
 (empty HOME, CI=true; 54 min of wall time, the first minutes shared with
-other runs). Every run is on the extracted core. CPU is ngspice's transient
-time over the simulated periods.
+other runs). Every run is on the extracted core. The time per period is
+ngspice's transient analysis time over the simulated periods, taken with
+every core busy. Whether this build of ngspice counts CPU or wall-clock time
+there was not checked, so the figures may include time spent waiting for a
+core.
 
 .. list-table::
    :header-rows: 1
