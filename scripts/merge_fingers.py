@@ -21,7 +21,7 @@ import re
 import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SUMMED = ("w", "l", "ad", "as", "pd", "ps")
+SIZES = ("w", "l", "ad", "as", "pd", "ps")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -77,7 +77,7 @@ def merge(lines):
         name, (drain, gate, source, bulk), model, parameters = device
         if "m" in parameters:
             raise NetlistError(f"{name}: already has m")
-        for key in SUMMED:
+        for key in SIZES:
             if key in parameters:
                 number(parameters[key])
         flipped = drain > source
