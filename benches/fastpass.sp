@@ -208,6 +208,13 @@ meas tran power_w avg supply_power from=$&t_first to=$&t_end
 let power_uw = power_w * 1e6
 print power_uw
 
+* Supply currents for the datasheet
+meas tran idda_a avg i(vdda) from=$&t_first to=$&t_end
+meas tran iddl_a avg i(vddl) from=$&t_first to=$&t_end
+let vdda_current_ua = -idda_a * 1e6
+let vddl_current_ua = -iddl_a * 1e6
+print vdda_current_ua vddl_current_ua
+
 * SUM excursion, and the highest top-plate level that the lv switches see,
 * up to the end of the run, which takes in the reset after code 4002
 meas tran sum_min_v min v(xtop.sum) from=$&t_first

@@ -294,3 +294,21 @@ of an RC delay of tresa_phase (ph1e after D1, the ph2 gates after D2). Its
 coarse errors were 0.04 LSB off gear at reltol 1e-5 at tt. With the shaped
 edge, damped trap stopped the fast pass at tt (section 19), so it was not
 taken over.
+
+22. Fast pass at slow_cold, rerun with saved nets
+=================================================
+
+The fast pass at slow_cold was run again through ``signoff sim`` on the
+extracted core, and it stopped at 39.2414 us as in CI. A copy of its deck
+that saved every node from 38.9 us stopped at the same instant, so the
+saving did not change the step sequence. In the last 12 ns the steps were
+0.1 to 1 ns, and VREF, SUM and RAMP stood still within 10 uV. What moved was
+the ph1e delay of tresa_phase: the RC node D1_B fell through 0.51 V, the
+threshold of the inverter after it, whose output P2LOWD had risen from 0.07
+to 0.68 V in 3.6 ns, and the input stage of the AND gate that makes PH1E was
+half switched. The coarse SUM-switch gate was still falling on its shaped
+tail (0.23 V). So the failing Newton attempt is two cascaded gates in their
+high-gain region at a step of 0.3 ns, not a large step or an event at VREF,
+whose name ngspice reports only as the node that failed its convergence
+test. A delay without an RC node crossing a logic threshold, or a Schmitt
+input, is the design change that this points to; it is not tried yet.
