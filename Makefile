@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice) $(HANDCELLS:%=build/spice/%.spice)
 COSIM    := build/rtl/tresa_seq_cosim.vvp
 SIM_DIR  := build/signoff/tresa.sim
 
-.PHONY: all netlists rtl fastpass fastpass-high fault-fastpass test unit seq signoff clean
+.PHONY: all netlists rtl model fastpass fastpass-high fault-fastpass test unit seq signoff clean
 
 all: netlists rtl fastpass
 
@@ -32,6 +32,20 @@ build/spice/%.spice: cells/%.spice
 
 $(COSIM): rtl/tresa_seq.sv rtl/tresa_seq_cosim.sv
 	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# ---------------------------------------------------------------------------
+# Real-number model and its fast pass and precise ramp
+# ---------------------------------------------------------------------------
+
+MODEL := build/model/tresa_model_runs.vvp
+
+model: $(MODEL)
+	vvp -n $(MODEL) +model_params=model/params_tt.txt +run=fastpass +out=build/model/fastpass_tt.txt
+	@cat build/model/fastpass_tt.txt
+
+$(MODEL): rtl/tresa_seq.sv model/tresa_model.sv model/tresa_model_runs.sv
+	@mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
 # ---------------------------------------------------------------------------
