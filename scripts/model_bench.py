@@ -1,0 +1,234 @@
+# ---------------------------------------------------------------------------
+# model_bench.py       Block runs, model parameters, fast pass and ramp
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+
+import model_figures as mf
+from levels import LevelError, read_table
+
+ROOT = os.getcwd()
+BLOCK_DECKS = ("model_steps", "model_ota", "model_hold", "model_leak")
+MODEL_SOURCES = ("rtl/tresa_seq.sv", "model/tresa_model.sv", "model/tresa_model_runs.sv")
+COSIM = "build/rtl/tresa_seq_cosim.vvp"
+
+# Lines of an ngspice log that void a run. A failed gmin or source stepping
+# is followed by an error of its own when the operating point fails too.
+FAILURE = re.compile(r"error|timestep too small|failed|aborted|not found|unknown|singular", re.IGNORECASE)
+STEPPING = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed", re.IGNORECASE)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def defined_cells(path):
+    with open(path) as handle:
+        return {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt ")}
+
+
+def expand(path, drop):
+    """The lines of a deck file with $ROOT set and its project includes inlined.
+
+    Subcircuits that the sign-off netlist defines (the extracted core) are
+    left out, as signoff leaves them out of a plain deck.
+    """
+    with open(path) as handle:
+        text = handle.read().replace("$ROOT", ROOT)
+    lines, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include" and words[1].startswith(ROOT):
+            lines += expand(words[1], drop)
+            continue
+        if words and words[0].lower() == ".subckt" and words[1].lower() in drop:
+            skipping = True
+        if not skipping:
+            lines.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return lines
+
+
+def write_deck(template, path, header, netlist):
+    """A deck from a project deck: its title, the sign-off header and cells, then its body."""
+    lines = expand(template, defined_cells(netlist))
+    lines = [line for line in lines if not line.startswith(".include $SIGNOFF")]
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def start_ngspice(deck, folder):
+    log = open(os.path.join(folder, deck + ".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", deck + ".sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_ngspice(process, deck, folder):
+    """The log of a finished run, or LevelError if ngspice failed."""
+    code = process.wait()
+    with open(os.path.join(folder, deck + ".log")) as handle:
+        text = handle.read()
+    bad = [line.strip() for line in text.splitlines() if FAILURE.search(line) and not STEPPING.match(line)]
+    if code != 0 or bad:
+        raise LevelError(f"{deck}: ngspice exit {code}; " + "; ".join(bad[:5]))
+    return text
+
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+
+def run_model(folder, params, run, out):
+    binary = os.path.join(folder, "tresa_model_runs.vvp")
+    if not os.path.exists(binary):
+        subprocess.run(["iverilog", "-g2012", "-o", binary] + [os.path.join(ROOT, name) for name in MODEL_SOURCES],
+                       check=True)
+    result = subprocess.run(["vvp", "-n", binary, f"+model_params={params}", f"+run={run}", f"+out={out}"],
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise LevelError(f"model {run}: {result.stdout.strip()} {result.stderr.strip()}")
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Block figures
+# ---------------------------------------------------------------------------
+
+def level_name(level):
+    return f"{level:.1f}".replace(".", "v")
+
+
+def block_parameters(folder, logs, vdda):
+    """(scalars, tables, figures) of the model from the three block runs."""
+    ota_rows = mf.read_rows(os.path.join(folder, "model_ota_dc.txt"), 5)
+    sum_error, sum_leak = mf.ota_tables(ota_rows)
+    cint = mf.printed_values(logs["model_ota"], ("cint_f",))["cint_f"]
+
+    times, (ramp,) = mf.waves(mf.read_rows(os.path.join(folder, "model_steps.txt"), 2))
+    levels = mf.step_levels(times, ramp)
+    steps = mf.step_figures(levels, sum_leak, cint)
+
+    times, columns = mf.waves(mf.read_rows(os.path.join(folder, "model_hold_tran.txt"), 12))
+    hold = mf.hold_figures(times, columns, vdda)
+    names = [f"i(vla{k})" for k in range(1, 7)] + [f"i(vlb{k})" for k in range(1, 7)] + ["hold_cap_f"]
+    printed = mf.printed_values(logs["model_leak"], names)
+    leak_low = mf.leak_table([printed[f"i(vla{k})"] for k in range(1, 7)])
+    leak_high = mf.leak_table([printed[f"i(vlb{k})"] for k in range(1, 7)])
+
+    scalars = [
+        ("vref_v", 0.3),
+        ("reset_level_v", steps["reset_level_v"]),
+        ("fine_step_v", steps["fine_step_v"]),
+        ("fine_from_v", steps["fine_from_v"]),
+        ("coarse_step_v", steps["coarse_step_v"]),
+        ("coarse_from_v", steps["coarse_from_v"]),
+        ("cint_f", cint),
+        ("hold_cap_f", printed["hold_cap_f"]),
+        ("leak_low_ramp_v", mf.LEAK_RAMPS[0]),
+        ("leak_high_ramp_v", mf.LEAK_RAMPS[1]),
+    ]
+    tables = [
+        ("sum_err_v", sum_error),
+        ("sum_leak_a", sum_leak),
+        ("hold_tau_s", [(level, tau) for level, tau, _ in hold]),
+        ("pedestal_v", [(level, pedestal) for level, _, pedestal in hold]),
+        ("hold_leak_low_a", leak_low),
+        ("hold_leak_high_a", leak_high),
+    ]
+
+    figures = [
+        ("reset_level_v", steps["reset_level_v"]),
+        ("fine_step_uv", steps["fine_step_v"] * 1e6),
+        ("coarse_step_lsb", steps["coarse_step_v"] / steps["fine_step_v"]),
+        ("idle_drift_uv", steps["idle_drift_v"] * 1e6),
+        ("cint_pf", cint * 1e12),
+        ("hold_cap_pf", printed["hold_cap_f"] * 1e12),
+    ]
+    for level in mf.GAIN_LEVELS:
+        figures.append((f"gain_db_{level_name(level)}", mf.gain_db(sum_error, level)))
+    for level, tau, pedestal in hold:
+        figures += [(f"tau_ns_{level_name(level)}", tau * 1e9), (f"pedestal_lsb_{level_name(level)}", pedestal / mf.LSB)]
+    figures.append(("sum_leak_pa_max", max(abs(leak) for _, leak in sum_leak) * 1e12))
+    figures.append(("hold_leak_pa_max", max(abs(leak) for _, leak in leak_low + leak_high) * 1e12))
+    return scalars, tables, figures
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise LevelError(f"not set: {', '.join(missing)}")
+    if not os.path.exists(os.path.join(ROOT, COSIM)):
+        raise LevelError(f"{COSIM} is not built")
+    return {name: os.environ[name] for name in names}
+
+
+def write_levels(path, levels):
+    with open(path, "w") as handle:
+        for code in sorted(levels):
+            handle.write(f"{code} {levels[code]:.9e}\n")
+
+
+def main():
+    env = environment()
+    folder, corner = env["SIGNOFF_DIR"], env["SIGNOFF_CORNER"]
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+
+    # the transistor fast pass runs beside the block decks, two runs at a time
+    decks = ("fastpass",) + BLOCK_DECKS
+    for deck in decks:
+        write_deck(os.path.join(ROOT, "benches", deck + ".sp"), os.path.join(folder, deck + ".sp"), header, netlist)
+    fastpass = start_ngspice("fastpass", folder)
+    logs, failures = {}, []
+    for deck in BLOCK_DECKS:
+        try:
+            logs[deck] = finish_ngspice(start_ngspice(deck, folder), deck, folder)
+        except LevelError as error:
+            failures.append(str(error))
+
+    figures = []
+    params = os.path.join(folder, f"params_{corner}.txt")
+    if not failures:
+        try:
+            scalars, tables, figures = block_parameters(folder, logs, float(env["SIGNOFF_VDD"]))
+            with open(params, "w") as handle:
+                handle.write(f"# Generated by scripts/model_bench.py at {corner} from the model_* block decks\n")
+                handle.write("\n".join(mf.param_lines(scalars, tables)) + "\n")
+            ramp = read_table(run_model(folder, params, "ramp", os.path.join(folder, "model_ramp.txt")), 4096)
+            figures.append(("inl_lsb", mf.inl_lsb(ramp)))
+            model = read_table(run_model(folder, params, "fastpass", os.path.join(folder, "model_fastpass.txt")))
+        except LevelError as error:
+            failures.append(str(error))
+
+    try:
+        finish_ngspice(fastpass, "fastpass", folder)
+        transistors = read_table(os.path.join(folder, "held.txt"))
+        write_levels(os.path.join(folder, "transistor_fastpass.txt"), transistors)
+        if not failures:
+            figures.append(("match_lsb", mf.match_lsb(model, transistors)))
+            for code in sorted(model):
+                figures.append((f"diff_lsb_{code}", (model[code] - transistors[code]) / mf.LSB))
+    except LevelError as error:
+        failures.append(str(error))
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except LevelError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

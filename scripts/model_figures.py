@@ -1,0 +1,255 @@
+# ---------------------------------------------------------------------------
+# model_figures.py     Model parameters and figures from block runs
+# ---------------------------------------------------------------------------
+
+"""Computations of the model bench, apart from running the simulators."""
+
+import math
+import os
+
+from levels import LevelError
+from steps_post import value_at
+
+LSB = 0.3 / 512
+PERIOD = 1e-6
+FIRST_EDGE = 2e-6
+SAMPLE = 480e-9
+STEP_PERIODS = 12
+RESET_PERIOD = 1
+IDLE_PERIODS = (2, 3)
+COARSE_PERIODS = (4, 5, 6, 7)
+FINE_PERIODS = (8, 9, 10, 11)
+HOLD_LEVELS = (0.3, 0.9, 1.5, 2.1, 2.7)
+HOLD_STEP = 0.1
+HOLD_STEP_TIME = 2.1e-6
+LEAK_LEVELS = (0.0, 0.3, 0.9, 1.5, 2.1, 2.7)
+LEAK_RAMPS = (0.3, 2.7)
+GAIN_LEVELS = (0.3, 0.5, 1.5, 2.5, 2.7)
+PEDESTAL_DELAY = 300e-9
+
+
+# ---------------------------------------------------------------------------
+# Tables written by ngspice
+# ---------------------------------------------------------------------------
+
+def read_rows(path, columns):
+    """Rows of numbers from a wrdata table with one scale column."""
+    if not os.path.exists(path):
+        raise LevelError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != columns:
+                raise LevelError(f"{path}:{number}: {len(words)} columns, expected {columns}")
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise LevelError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+            if not all(math.isfinite(value) for value in values):
+                raise LevelError(f"{path}:{number}: not finite")
+            rows.append(values)
+    if len(rows) < 2:
+        raise LevelError(f"{path}: {len(rows)} rows")
+    return rows
+
+
+def waves(rows):
+    """(times, [column values]) with the time rising strictly."""
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise LevelError("the time column does not rise")
+    return times, [[row[index] for row in rows] for index in range(1, len(rows[0]))]
+
+
+def printed_values(text, names):
+    """{name: value} of 'name = value' lines of an ngspice log, each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in names:
+            if words[0] in found:
+                raise LevelError(f"{words[0]} printed twice")
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise LevelError(f"{words[0]}: not a number '{words[2]}'") from None
+            if not math.isfinite(found[words[0]]):
+                raise LevelError(f"{words[0]}: not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LevelError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Tables of the model
+# ---------------------------------------------------------------------------
+
+def interpolate(table, level):
+    """Linear in a sorted [(level, value)] table, held beyond its ends."""
+    if level <= table[0][0]:
+        return table[0][1]
+    for (low, low_value), (high, high_value) in zip(table, table[1:]):
+        if level <= high:
+            return low_value + (level - low) * (high_value - low_value) / (high - low)
+    return table[-1][1]
+
+
+def ota_tables(rows):
+    """SUM less VREF and the current into SUM, each against RAMP, from the DC sweep.
+
+    rows: (RAMP less SUM, RAMP, SUM, VREF, current of the level source).
+    """
+    points = sorted((ramp, sum_node - vref, -current) for _, ramp, sum_node, vref, current in rows)
+    if points[0][0] > 0.3 or points[-1][0] < 2.7:
+        raise LevelError(f"the sweep covers RAMP from {points[0][0]:.3f} to {points[-1][0]:.3f} V, not 0.3 to 2.7 V")
+    if any(high - low <= 0 for (low, _, _), (high, _, _) in zip(points, points[1:])):
+        raise LevelError("RAMP does not rise with the sweep")
+    return [(ramp, error) for ramp, error, _ in points], [(ramp, leak) for ramp, _, leak in points]
+
+
+def gain_db(sum_error, level):
+    """DC gain of the OTA at a RAMP level, from the slope of its input error."""
+    for (low, low_error), (high, high_error) in zip(sum_error, sum_error[1:]):
+        if low <= level <= high:
+            slope = (high_error - low_error) / (high - low)
+            if slope >= 0:
+                raise LevelError(f"the input error does not fall with RAMP near {level} V")
+            return -20 * math.log10(-slope)
+    raise LevelError(f"{level} V is outside the input-error table")
+
+
+# ---------------------------------------------------------------------------
+# Steps
+# ---------------------------------------------------------------------------
+
+def step_levels(times, ramp):
+    """RAMP near the end of ph1 of the period after each period of the deck."""
+    return [value_at(times, ramp, FIRST_EDGE + (k + 1) * PERIOD + SAMPLE) for k in range(STEP_PERIODS)]
+
+
+def mean_step(levels, periods):
+    """(mean step, RAMP before the first one) over consecutive periods."""
+    first, last = periods[0], periods[-1]
+    return (levels[last] - levels[first - 1]) / len(periods), levels[first - 1]
+
+
+def step_figures(levels, sum_leak, cint):
+    """Reset level and the two gears' steps, without the drift that SUM leakage adds.
+
+    The model adds that drift itself, from the same table.
+    """
+    if cint <= 0:
+        raise LevelError(f"C_int of {cint:.3g} F")
+    result = {"reset_level_v": levels[RESET_PERIOD]}
+    for gear, periods in (("coarse", COARSE_PERIODS), ("fine", FINE_PERIODS)):
+        step, start = mean_step(levels, periods)
+        drift = -interpolate(sum_leak, start + step * len(periods) / 2) / cint * PERIOD
+        result[f"{gear}_step_v"] = step - drift
+        result[f"{gear}_from_v"] = start
+    if result["fine_step_v"] <= 0:
+        raise LevelError(f"the fine step is {result['fine_step_v']:.3g} V")
+    ratio = result["coarse_step_v"] / result["fine_step_v"]
+    if not 32 < ratio < 128:
+        raise LevelError(f"the coarse step is {ratio:.3g} fine steps")
+    idle, _ = mean_step(levels, IDLE_PERIODS)
+    result["idle_drift_v"] = idle
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Hold
+# ---------------------------------------------------------------------------
+
+def crossing(times, values, threshold, rising, start=0.0):
+    """First instant after start at which values cross threshold in the given sense."""
+    for index in range(1, len(times)):
+        if times[index] <= start:
+            continue
+        before, after = values[index - 1] - threshold, values[index] - threshold
+        if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
+            share = before / (before - after) if before != after else 0.0
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise LevelError(f"no {'rising' if rising else 'falling'} crossing of {threshold:.4g} after {start:.4g} s")
+
+
+def hold_figures(times, columns, vdda):
+    """[(level, tau, pedestal)] from the settling deck.
+
+    columns: the gate, then the RAMP of each level, then the hold of each level.
+    With the gate closed, each RAMP steps up by HOLD_STEP at HOLD_STEP_TIME,
+    and tau is taken between the instants at which its hold is e^-1 and e^-3
+    of that step away. The pedestal is the hold after the gate opens less RAMP
+    before.
+    """
+    count = len(HOLD_LEVELS)
+    if len(columns) != 1 + 2 * count:
+        raise LevelError(f"{len(columns)} columns, expected {1 + 2 * count}")
+    gate = columns[0]
+    closed = crossing(times, gate, vdda / 2, rising=True)
+    opened = crossing(times, gate, vdda / 2, rising=False, start=closed)
+    if not closed < HOLD_STEP_TIME < opened:
+        raise LevelError("the RAMP step does not fall while the gates are closed")
+    result = []
+    for index, level in enumerate(HOLD_LEVELS):
+        ramp, hold = columns[1 + index], columns[1 + count + index]
+        error = [r - h for r, h in zip(ramp, hold)]
+        before = value_at(times, error, HOLD_STEP_TIME - 10e-9)
+        after = value_at(times, error, HOLD_STEP_TIME + 10e-9)
+        if abs(before) > 1e-3 or abs(after - HOLD_STEP) > 0.25 * HOLD_STEP:
+            raise LevelError(f"the hold at {level} V is {before:.3g} V off before the step and {after:.3g} V after")
+        first = crossing(times, error, HOLD_STEP * math.exp(-1), rising=False, start=HOLD_STEP_TIME)
+        third = crossing(times, error, HOLD_STEP * math.exp(-3), rising=False, start=HOLD_STEP_TIME)
+        if third > opened:
+            raise LevelError(f"the hold at {level} V has not settled when its gate opens")
+        tau = (third - first) / 2
+        pedestal = value_at(times, hold, opened + PEDESTAL_DELAY) - value_at(times, ramp, opened - 20e-9)
+        result.append((level, tau, pedestal))
+    return result
+
+
+def leak_table(currents):
+    """[(level, current into the hold)] from the sources' currents in LEAK_LEVELS order."""
+    if len(currents) != len(LEAK_LEVELS):
+        raise LevelError(f"{len(currents)} leakage currents, expected {len(LEAK_LEVELS)}")
+    return list(zip(LEAK_LEVELS, currents))
+
+
+# ---------------------------------------------------------------------------
+# Comparison and linearity
+# ---------------------------------------------------------------------------
+
+def match_lsb(model, transistors):
+    """Largest |model - transistor| held level over the codes, in LSB."""
+    if sorted(model) != sorted(transistors):
+        raise LevelError(f"codes differ: model {sorted(model)}, transistors {sorted(transistors)}")
+    if not model:
+        raise LevelError("no held levels")
+    return max(abs(model[code] - transistors[code]) for code in model) / LSB
+
+
+def inl_lsb(levels):
+    """Largest |INL| from the line through the end points, in LSB."""
+    codes = sorted(levels)
+    if codes != list(range(len(codes))) or len(codes) < 3:
+        raise LevelError(f"the ramp has {len(codes)} levels, not codes 0 to N")
+    low, high = levels[codes[0]], levels[codes[-1]]
+    step = (high - low) / codes[-1]
+    if step <= 0:
+        raise LevelError("the ramp falls")
+    return max(abs(levels[code] - low - step * code) for code in codes) / LSB
+
+
+# ---------------------------------------------------------------------------
+# Parameter file
+# ---------------------------------------------------------------------------
+
+def param_lines(scalars, tables):
+    """Lines of the model's parameter file, scalars first, then table rows."""
+    lines = [f"{name:<18} {value:.9e}" for name, value in scalars]
+    for name, rows in tables:
+        lines += [f"{name:<18} {level:<8.4f} {value:.9e}" for level, value in rows]
+    return lines

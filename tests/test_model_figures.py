@@ -1,0 +1,189 @@
+# ---------------------------------------------------------------------------
+# test_model_figures.py  Tests of the model bench's computations
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+
+import model_figures as mf  # noqa: E402
+from levels import LevelError  # noqa: E402
+
+LSB = mf.LSB
+CINT = 12.6e-12
+
+
+def step_levels(fine=LSB, coarse=64 * LSB, leak=0.0):
+    """Deck levels for exact steps, with a current into SUM that lowers RAMP every period."""
+    levels, level = [], 0.3
+    for k in range(mf.STEP_PERIODS):
+        if k > mf.RESET_PERIOD:
+            level -= leak / CINT * mf.PERIOD
+        if k in mf.COARSE_PERIODS:
+            level += coarse
+        elif k in mf.FINE_PERIODS:
+            level += fine
+        levels.append(level)
+    return levels
+
+
+def hold_run(tau, pedestals, vdda=3.3):
+    """(times, columns) of the hold deck for an exact exponential and given pedestals."""
+    closed, opened = 0.1e-6, 4.1e-6
+    times = [index * 2e-9 for index in range(2301)]
+    gate = [vdda if closed <= t < opened else 0.0 for t in times]
+    ramps, holds = [], []
+    for level, pedestal in zip(mf.HOLD_LEVELS, pedestals):
+        ramp = [level - (mf.HOLD_STEP if t < mf.HOLD_STEP_TIME else 0.0) for t in times]
+        hold = []
+        for t, r in zip(times, ramp):
+            if t < mf.HOLD_STEP_TIME:
+                hold.append(r)
+            elif t < opened:
+                hold.append(level - mf.HOLD_STEP * math.exp(-(t - mf.HOLD_STEP_TIME) / tau))
+            else:
+                hold.append(level + pedestal)
+        ramps.append(ramp)
+        holds.append(hold)
+    return times, [gate] + ramps + holds
+
+
+class StepTest(unittest.TestCase):
+
+    def test_exact_steps(self):
+        leak = [(0.3, 0.0), (2.7, 0.0)]
+        result = mf.step_figures(step_levels(), leak, CINT)
+        self.assertAlmostEqual(result["fine_step_v"] / LSB, 1, places=9)
+        self.assertAlmostEqual(result["coarse_step_v"] / LSB, 64, places=9)
+        self.assertAlmostEqual(result["reset_level_v"], 0.3, places=12)
+        self.assertAlmostEqual(result["coarse_from_v"], 0.3, places=12)
+        self.assertAlmostEqual(result["fine_from_v"], 0.3 + 256 * LSB, places=12)
+
+    def test_leak_drift_is_taken_out_with_its_sign(self):
+        for current in (2e-12, -5e-12):
+            leak = [(0.3, current), (2.7, current)]
+            result = mf.step_figures(step_levels(leak=current), leak, CINT)
+            self.assertAlmostEqual(result["fine_step_v"] / LSB, 1, places=7)
+            self.assertAlmostEqual(result["coarse_step_v"] / LSB, 64, places=7)
+            self.assertAlmostEqual(result["idle_drift_v"], -current / CINT * mf.PERIOD, places=12)
+
+    def test_swapped_gears_fail(self):
+        with self.assertRaises(LevelError):
+            mf.step_figures(step_levels(fine=64 * LSB, coarse=LSB), [(0.3, 0.0), (2.7, 0.0)], CINT)
+
+    def test_falling_ramp_fails(self):
+        with self.assertRaises(LevelError):
+            mf.step_figures(step_levels(fine=-LSB), [(0.3, 0.0), (2.7, 0.0)], CINT)
+
+
+class OtaTest(unittest.TestCase):
+
+    def rows(self, gain, leak):
+        rows = []
+        for index in range(51):
+            ramp = 0.25 + 0.05 * index
+            error = 1e-4 - ramp / gain
+            rows.append([ramp - 0.3, ramp, 0.3 + error, 0.3, -leak(ramp)])
+        return rows
+
+    def test_gain_and_leak_sign(self):
+        for gain in (5600.0, 20000.0):
+            error, leak = mf.ota_tables(self.rows(gain, lambda ramp: 1e-12 * ramp))
+            for level in mf.GAIN_LEVELS:
+                self.assertAlmostEqual(mf.gain_db(error, level), 20 * math.log10(gain), places=6)
+            self.assertAlmostEqual(mf.interpolate(leak, 1.5), 1.5e-12, places=20)
+            self.assertAlmostEqual(mf.interpolate(error, 0.3), 1e-4 - 0.3 / gain, places=12)
+
+    def test_short_sweep_fails(self):
+        with self.assertRaises(LevelError):
+            mf.ota_tables(self.rows(5600.0, lambda ramp: 0.0)[:40])
+
+    def test_rising_error_fails(self):
+        error, _ = mf.ota_tables(self.rows(-5600.0, lambda ramp: 0.0))
+        with self.assertRaises(LevelError):
+            mf.gain_db(error, 1.5)
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(LevelError):
+            mf.read_rows(os.path.join(CASES, "model_ota_garbled.txt"), 5)
+        with self.assertRaises(LevelError):
+            mf.read_rows(os.path.join(CASES, "no_such_table.txt"), 5)
+
+
+class HoldTest(unittest.TestCase):
+
+    def test_tau_and_pedestals(self):
+        pedestals = [-2e-3, -1e-3, 0.0, 0.5e-3, 1.5e-3]
+        for tau in (120e-9, 250e-9):
+            result = mf.hold_figures(*hold_run(tau, pedestals), 3.3)
+            self.assertEqual([level for level, _, _ in result], list(mf.HOLD_LEVELS))
+            for (_, found, pedestal), expected in zip(result, pedestals):
+                self.assertAlmostEqual(found / tau, 1, delta=0.01)
+                self.assertAlmostEqual(pedestal, expected, places=12)
+
+    def test_gate_that_never_opens_fails(self):
+        times, columns = hold_run(120e-9, [0.0] * 5)
+        columns[0] = [3.3 if t >= 0.1e-6 else 0.0 for t in times]
+        with self.assertRaises(LevelError):
+            mf.hold_figures(times, columns, 3.3)
+
+    def test_missing_column_fails(self):
+        times, columns = hold_run(120e-9, [0.0] * 5)
+        with self.assertRaises(LevelError):
+            mf.hold_figures(times, columns[:-1], 3.3)
+
+
+class PrintedTest(unittest.TestCase):
+
+    def test_values(self):
+        text = "cint_f = 1.26e-11\nhold_cap_f = 5.0e-12\n"
+        self.assertEqual(mf.printed_values(text, ("cint_f",)), {"cint_f": 1.26e-11})
+
+    def test_missing_twice_or_garbled_fails(self):
+        for text in ("hold_cap_f = 5e-12\n", "cint_f = 1e-11\ncint_f = 1e-11\n", "cint_f = nan\n", "cint_f = x\n"):
+            with self.assertRaises(LevelError):
+                mf.printed_values(text, ("cint_f",))
+
+
+class ComparisonTest(unittest.TestCase):
+
+    def test_match_takes_the_worst_in_both_orders(self):
+        transistors = {0: 0.3, 644: 0.68, 4002: 2.64}
+        for first, second in ((0.4, -0.9), (-0.9, 0.4)):
+            model = {0: 0.3, 644: 0.68 + first * LSB, 4002: 2.64 + second * LSB}
+            self.assertAlmostEqual(mf.match_lsb(model, transistors), 0.9, places=9)
+
+    def test_match_with_other_codes_fails(self):
+        with self.assertRaises(LevelError):
+            mf.match_lsb({0: 0.3, 644: 0.68}, {0: 0.3, 645: 0.68})
+
+    def test_inl_of_a_bow(self):
+        last = 4095
+        for bow in (0.75, -2.5):
+            levels = {code: 0.3 + code * LSB + bow * LSB * 4 * code * (last - code) / last ** 2
+                      for code in range(last + 1)}
+            self.assertAlmostEqual(mf.inl_lsb(levels), abs(bow), places=6)
+
+    def test_inl_needs_every_code(self):
+        levels = {code: 0.3 + code * LSB for code in range(4096)}
+        del levels[17]
+        with self.assertRaises(LevelError):
+            mf.inl_lsb(levels)
+
+
+class ParamLinesTest(unittest.TestCase):
+
+    def test_lines(self):
+        lines = mf.param_lines([("cint_f", 1.26e-11)], [("pedestal_v", [(0.3, -1e-3), (2.7, 2e-4)])])
+        self.assertEqual([line.split() for line in lines],
+                         [["cint_f", "1.260000000e-11"], ["pedestal_v", "0.3000", "-1.000000000e-03"],
+                          ["pedestal_v", "2.7000", "2.000000000e-04"]])
+
+
+if __name__ == "__main__":
+    unittest.main()
