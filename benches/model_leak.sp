@@ -48,7 +48,7 @@ xlb6   RB LB6 GO GBO VDDA 0 tresa_hold
 set num_threads=1
 
 * the leakage is a few pA at most
-option reltol=1e-6 abstol=1e-16
+option reltol=1e-6 abstol=1e-14
 op
 print i(vla1) i(vla2) i(vla3) i(vla4) i(vla5) i(vla6)
 print i(vlb1) i(vlb2) i(vlb3) i(vlb4) i(vlb5) i(vlb6)

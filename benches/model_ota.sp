@@ -47,7 +47,7 @@ iprobe 0 SUM dc 0 ac 1
 .control
 set num_threads=1
 set wr_singlescale
-option reltol=1e-6 vntol=1e-9 abstol=1e-15
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
 dc vlevel -0.05 2.45 0.05
 wrdata model_ota_dc.txt v(ramp) v(sum) v(vref) i(vlevel)
 ac lin 1 1k 1k
