@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice) $(HANDCELLS:%=build/spice/%.spice)
 COSIM    := build/rtl/tresa_seq_cosim.vvp
 SIM_DIR  := build/signoff/tresa.sim
 
-.PHONY: all netlists rtl fastpass fastpass-high fault-fastpass test unit seq signoff clean
+.PHONY: all netlists rtl fastpass fastpass-high fault-fastpass test unit seq seq-reset seq-flow seq-bench signoff clean
 
 all: netlists rtl fastpass
 
@@ -122,6 +122,35 @@ seq: build/rtl/tb_tresa_seq.vvp
 build/rtl/tb_tresa_seq.vvp: rtl/tresa_seq.sv tests/seq/tb_tresa_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# ---------------------------------------------------------------------------
+# Sequencer reset test, flow and bench around the model
+# ---------------------------------------------------------------------------
+
+SEQ_RESET := build/rtl/tb_tresa_seq_reset
+SEQ_MODEL := build/rtl/tb_tresa_seq_model
+MODEL_TT  := model/params_tt.txt
+
+# A run that ends without its figure line did not finish
+seq-reset: $(SEQ_RESET).vvp
+	@vvp -n $< > $(SEQ_RESET).log; status=$$?; cat $(SEQ_RESET).log; \
+	  test $$status -eq 0 && grep -q '^unknown_outputs = [0-9]' $(SEQ_RESET).log
+
+$(SEQ_RESET).vvp: rtl/tresa_seq.sv tests/seq/tb_tresa_seq_reset.sv tests/seq/seq_reference.svh
+	@mkdir -p build/rtl
+	@iverilog -g2012 -I tests/seq -o $@ rtl/tresa_seq.sv tests/seq/tb_tresa_seq_reset.sv
+
+seq-bench: $(SEQ_MODEL).vvp
+	@vvp -n $< +model_params=$(MODEL_TT) > $(SEQ_MODEL).log; status=$$?; cat $(SEQ_MODEL).log; \
+	  test $$status -eq 0 && grep -q '^failures = [0-9]' $(SEQ_MODEL).log
+
+$(SEQ_MODEL).vvp: rtl/tresa_seq.sv model/tresa_model.sv tests/seq/tb_tresa_seq_model.sv tests/seq/seq_reference.svh
+	@mkdir -p build/rtl
+	@iverilog -g2012 -I tests/seq -o $@ rtl/tresa_seq.sv model/tresa_model.sv tests/seq/tb_tresa_seq_model.sv
+
+# The flow works in SIGNOFF_DIR when signoff runs it, else in build/seq_flow
+seq-flow:
+	@python3 scripts/seq_flow.py
 
 signoff: netlists rtl layout extract
 	@for config in signoff/*.toml; do \

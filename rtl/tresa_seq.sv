@@ -69,9 +69,21 @@ module tresa_seq #(
         last_dwell  = (pending & ~(CHANNELS'(1) << channel)) == '0;
     end
 
-    // State and outputs
+    // Reset release
+    // RST_N is asynchronous, so its release could fall inside a clock edge's
+    // recovery window and let some registers start a pass while others stay
+    // cleared. It is asserted at once but released through one register. One
+    // stage is enough at 1 MHz, where it has a whole period to settle.
+    logic rst_sync_n;
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n) rst_sync_n <= 1'b0;
+        else        rst_sync_n <= 1'b1;
+    end
+
+    // State and outputs
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             state     <= ENDED;
             count     <= '0;
             held      <= '0;
