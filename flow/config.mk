@@ -28,7 +28,7 @@ export FASTROUTE_TCL      = $(SEQ_ROOT)/flow/fastroute.tcl
 # Clock tree; the Liberty fanout limit of 8 binds the tree too
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
-export HOLD_SLACK_MARGIN  = 0.1
+export HOLD_SLACK_MARGIN  = 0.25
 
 # Decap cells are left out of the fill
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2

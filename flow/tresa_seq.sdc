@@ -23,10 +23,11 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X $pins
 set_false_path -from [get_ports rst_n]
 
 # Outputs
-# The control latches of tresa_phase and tresa_demux open when clk falls and
-# close about three gate delays after it rises. Outputs must settle 100 ns
-# before the latches open, and must not change until 2 ns after clk rises,
-# so that a latch that is still closing never takes the next period's value.
+# The control latches of tresa_phase and tresa_demux open when clk falls.
+# They close through a buffer and two AND gates after CLK falls, which is
+# when clk rises, so a fast output could reach a latch that is still open.
+# Outputs must settle 100 ns before the latches open, and must not change
+# until 2 ns after clk rises.
 set controls [all_outputs]
 set_output_delay -clock clk -clock_fall -max 100 $controls
 set_output_delay -clock clk -min -2 -add_delay $controls
