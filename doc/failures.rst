@@ -312,3 +312,42 @@ high-gain region at a step of 0.3 ns, not a large step or an event at VREF,
 whose name ngspice reports only as the node that failed its convergence
 test. A delay without an RC node crossing a logic threshold, or a Schmitt
 input, is the design change that this points to; it is not tried yet.
+
+23. No model fault that model_inl catches yet
+=============================================
+
+The planted circuit fault that must move a figure of the model was sought
+with the OTA block deck and the model's 4096-step ramp at tt, slow_cold and
+fast_hot. The OTA and C_int are inside the drawn tresa_core, so a slip in
+cells/tresa_ota.sch alone moves nothing that the benches simulate; a patch
+must change the device table in layout/tresa_core.tcl as well. The slips
+tried and the largest model INL that each gave:
+
+1. An OTA length shortened (mirror, input pair, output NMOS or PMOS):
+   0.93 LSB.
+2. An OTA width cut by ten (output stage, tail, bias): 0.89 LSB.
+3. An OTA length typed 8 um for 0.8 um (MND1, MNO, MPO 0.55 LSB, MPD1
+   0.85 LSB).
+4. The reset switch ten times wider: 0.36 LSB.
+5. The reset switch drawn as sg13_lv_nmos: 2.52 LSB at fast_hot. With its
+   body tied to SUM as well, 152 LSB at tt, but that is two slips.
+
+The OTA keeps 77 to 84 dB of gain at tt, so no single slip of its sizes
+takes the finite-gain bow past 4 LSB. The fault stays pending.
+
+24. Damped trap on the long runs that gear stops
+================================================
+
+The three long runs that stop with gear (failure log, section 21) were run
+again by hand from their signoff decks with method=trap xmu=0.49 and the
+same breakpoints and 2 ns largest step. All three finished: the fast pass
+at slow_cold (0.43 LSB, 111.5 cycles, 109 uW) and the ramps of mismatch
+samples 5 and 6 (coarse errors -0.66 and -0.48 LSB, DNL at most 0.002 LSB).
+Full ramps at tt and fast_hot with damped trap also finished, with coarse
+errors of -0.26 and -0.48 LSB against gear's -0.26 and -0.49 LSB in CI, so
+the two methods agree within 0.01 LSB there. Damped trap took 1954 s of CPU
+for the ramp at tt, 12.1 s a period against about 7 s with gear, so CI
+with it everywhere would take about 95 minutes on 8 cores. The fast passes
+at tt and fast_hot with damped trap had not finished when these runs were
+written down, so it is not yet known whether it finishes every long run of
+CI, and the decks still use gear.

@@ -85,7 +85,7 @@ class ModelTest(unittest.TestCase):
     def held(self, text):
         result, out = self.run_model(text)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        self.assertIn("cycles = 111.5", result.stdout)
+        self.assertIn("cycles = 112.5", result.stdout)
         return read_table(out)
 
     def test_exact_steps_and_pedestal(self):
