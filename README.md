@@ -50,9 +50,9 @@ finish everywhere are pending with a reason that starts with "tool:" in
 | coarse_step_mismatch | 1 LSB | -0.76 LSB in 8 of 10 samples | tt | 0.24 LSB | extracted | pending, tool: 2 samples stop |
 | hold_droop_low | 4 LSB | 3.62 LSB | fast_hot | 0.38 LSB | schematic | met |
 | hold_droop_high | 4 LSB | 0.48 LSB | fast_hot | 3.52 LSB | schematic | met |
-| model_match, model_inl | 1 and 4 LSB | none | | | | pending: the model is not built yet |
+| model_match, model_inl | 1 and 4 LSB | 0.57 and 0.29 LSB at tt (`signoff sim`, not CI) | tt | 0.43 and 3.71 LSB | model against extracted | pending, tool: the slow_cold fast pass stops |
 | noise_stretch (stretch) | 150 uV | 107 uV, an estimate | tt | 43 uV | extracted | met |
-| seq_* | | none | | | | pending: the sequencer's bench and flow are not built yet |
+| seq_* | | 585 and 4120 cycles, 0 failures, 0 unknown outputs, 0 violations, slack 393 and 0.24 ns (`signoff sim`, not CI) | | | RTL | met in bench runs, not yet in CI |
 
 The project's own rows follow, from the same run. The steps rows are met in
 both gears at every corner.
@@ -147,9 +147,10 @@ machine. It runs the benches at the corners of `signoff/tresa.limits.toml`
 and holds each figure to the specification. Only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, with its reason. The list also names
-every part that is not built yet: the real-number model, the sequencer's own
-bench, reset test and flow, and the planted faults of the model and the
-logic. The drawn core has a configuration of its own,
+what is not built yet: the planted circuit fault that moves a figure of the
+model. The real-number model (`model/`) with its bench, the sequencer's
+reset test, its bench around the model, its OpenROAD flow and the planted
+fault of the logic are built. The drawn core has a configuration of its own,
 `signoff/tresa_core.toml`, with DRC, LVS and one row on the extracted core.
 
 ## 6. Files
