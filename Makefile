@@ -121,6 +121,27 @@ doc/tresa_core.png: $(CORE_GDS) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # ---------------------------------------------------------------------------
+# Schematic pictures for the documents
+# ---------------------------------------------------------------------------
+
+SCH_PNGS := doc/sch_tresa_ota.png doc/sch_tresa_hold.png doc/sch_tresa_phase.png
+
+.PHONY: schematic-png
+
+schematic-png: $(SCH_PNGS)
+
+# xschem prints through its Tk canvas, so it needs an X server; xvfb-run
+# starts a virtual one on a free display number
+doc/sch_%.png: cells/%.sch
+	@mkdir -p $(HOME)/.xschem
+	rm -f $@
+	PDK=ihp-sg13g2 xvfb-run -a -s '-screen 0 1600x1200x24' \
+	  xschem --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print png $@ 1200 800; exit' $<
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+# ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
 

@@ -140,6 +140,12 @@ runs are make targets whose results are kept in the run record:
 `make fault-fastpass` (R_h typed ten times short, on a copy, which must make
 fast_pass_error_tt fail). The CI run takes about 55 minutes on 8 cores.
 
+`make schematic-png` prints the schematics of tresa_ota, tresa_hold and
+tresa_phase to `doc/sch_tresa_ota.png`, `doc/sch_tresa_hold.png` and
+`doc/sch_tresa_phase.png` with xschem under a virtual X server. It needs the
+Debian packages xvfb and xauth (`apt-get install -y xvfb xauth`), which CI
+does not install, and CI does not make the pictures.
+
 ## 5. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on this
@@ -166,4 +172,4 @@ The sources are arranged as follows.
 | `benches/` | ngspice decks, one for each bench of `signoff/tresa.toml`, and the shared breakpoint source of the long decks |
 | `scripts/` | Post scripts of the fastpass, ramp and steps benches, the finger merge of the extracted core, the layout helpers and the top-level generator |
 | `tests/` | Unit tests, test inputs in `tests/cases/`, the sequencer's Icarus test, planted faults |
-| `doc/` | Design review, run record, failure log and the picture of the drawn core |
+| `doc/` | Design review, run record, failure log, the picture of the drawn core and the pictures of three schematics |
