@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice) $(HANDCELLS:%=build/spice/%.spice)
 COSIM    := build/rtl/tresa_seq_cosim.vvp
 SIM_DIR  := build/signoff/tresa.sim
 
-.PHONY: all netlists rtl model fastpass fastpass-high fault-fastpass test unit seq seq-reset seq-flow seq-bench signoff clean
+.PHONY: all netlists rtl model fastpass fastpass-high fault-fastpass test unit seq seq-reset seq-flow seq-bench signoff datasheet-plots clean
 
 all: netlists rtl fastpass
 
@@ -174,6 +174,15 @@ signoff: netlists rtl layout extract
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------------------
+# Datasheet plots from the folder of a sign-off run
+# ---------------------------------------------------------------------------
+
+RUN ?= build/signoff/tresa
+
+datasheet-plots:
+	python3 scripts/datasheet_plots.py $(RUN) doc
 
 clean:
 	rm -rf build

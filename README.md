@@ -140,6 +140,12 @@ runs are make targets whose results are kept in the run record:
 `make fault-fastpass` (R_h typed ten times short, on a copy, which must make
 fast_pass_error_tt fail). The CI run takes about 55 minutes on 8 cores.
 
+`make datasheet-plots` draws the datasheet's curves into `doc/` from the
+folder of one sign-off run (`RUN=build/signoff/tresa` unless given). Only
+this target needs the Python package matplotlib (`python3 -m pip install
+matplotlib`). A plot leaves out a corner whose files are missing, and the
+target fails if a plot has no corner at all.
+
 ## 5. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on this
@@ -164,6 +170,6 @@ The sources are arranged as follows.
 | `layout/` | The Magic Tcl script that draws tresa_core |
 | `rtl/` | The sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks, one for each bench of `signoff/tresa.toml`, and the shared breakpoint source of the long decks |
-| `scripts/` | Post scripts of the fastpass, ramp and steps benches, the finger merge of the extracted core, the layout helpers and the top-level generator |
+| `scripts/` | Post scripts of the fastpass, ramp and steps benches, the finger merge of the extracted core, the layout helpers, the top-level generator and the datasheet plots |
 | `tests/` | Unit tests, test inputs in `tests/cases/`, the sequencer's Icarus test, planted faults |
 | `doc/` | Design review, run record, failure log and the picture of the drawn core |
