@@ -47,8 +47,9 @@ which would carry the test does not exist yet, and the finding stands in
      - serious
      - One gate at a time. Equal codes dwell one after another.
      - Icarus test ``tests/seq/tb_tresa_seq.sv`` with eight equal codes
-       (one gate at a time, dwells in channel order). ota_loop with one gate
-       closed.
+       (one gate at a time, dwells in channel order), and seq_bench, which
+       runs eight equal codes around the model and checks every held
+       level. ota_loop with one gate closed.
    * - sum-overstress
      - After code 4095 the reset switch empties C_int faster than the OTA
        slews, so SUM rides up to about 2 V in every pass while 1.2 V
@@ -74,7 +75,9 @@ which would carry the test does not exist yet, and the finding stands in
      - serious
      - A pass with no enabled channel ends after its reset. The count only
        moves towards a pending code.
-     - Icarus test with EN = 0 followed by a non-zero EN.
+     - Icarus test with EN = 0 followed by a non-zero EN. seq_bench runs
+       the same two passes around the model, and seq_reset checks that no
+       output is unknown after reset.
    * - reset-overlap
      - The reset that follows the dwell of the highest code and the opening
        of that channel's gate passed their latches on the same edge, so
@@ -102,14 +105,17 @@ which would carry the test does not exist yet, and the finding stands in
        times its 600 us figure.
      - minor
      - Leakage target of 3 pA per hold at the fast corner.
-     - droop prints low_4ms_lsb and high_4ms_lsb (not limited).
+     - droop prints low_4ms_lsb and high_4ms_lsb (not limited), and the
+       datasheet states them per corner.
    * - model-step
      - A model built from Cu over C_int misses by tens of LSB at code 4002,
        because offset and switch charge change the step.
      - minor
      - The model takes measured steps, reset level, gain and pedestal from
        block simulations at the same corner.
-     - Not built yet (model, row model_match).
+     - Row model_match: the model bench measures the fine and coarse
+       steps, reset level, OTA error, hold tau and pedestal at the corner,
+       and compares the model's fast pass with the transistors'.
    * - hold-bcs
      - At the fast corner the hold is 4.5 pF, so 4 LSB of droop allows
        17.6 pA, not 19.5 pA.
@@ -121,7 +127,8 @@ which would carry the test does not exist yet, and the finding stands in
      - minor
      - The worst set has seven gaps of 63 and one of 3647 (63, 126, ... 441,
        4088).
-     - Icarus test with that set, which prints its pass length (585).
+     - Icarus test with that set, which prints its pass length (585), and
+       seq_bench, whose row seq_fast_cycles takes its longest pass.
    * - budget-sum
      - The causes of fast-pass error summed to 2.0 LSB against a target of
        1.5 LSB.
@@ -205,9 +212,9 @@ the schematic unless they say extracted.
    * - rh-spread
      - rhigh spreads too far for R_h across corners.
      - minor
-     - R_h is rppd. The model, which takes R_h x C_h from a block run at each
-       corner, is not built yet.
-     - Hold rows; model_match not built yet.
+     - R_h is rppd. The model takes the hold's settling time constant and
+       pedestal from a block run of tresa_hold at each corner.
+     - Hold rows and model_match.
    * - ci-price
      - CI was priced with guessed CPU per period, and an extracted core can
        cost more.
@@ -224,7 +231,9 @@ the schematic unless they say extracted.
        row reruns it at every corner.
      - minor
      - Aim the model fault at model_inl.
-     - Not built yet (model).
+     - The model fault is not built yet: no single slip found moves
+       model_inl past 4 LSB (failure log, section 23). ``.ci/run`` prints
+       its wall time.
    * - method-sensitivity
      - Trap and gear gave coarse errors 0.055 LSB apart on one deck.
      - minor

@@ -351,3 +351,80 @@ with it everywhere would take about 95 minutes on 8 cores. The fast passes
 at tt and fast_hot with damped trap had not finished when these runs were
 written down, so it is not yet known whether it finishes every long run of
 CI, and the decks still use gear.
+
+25. Model OTA deck stopped at slow_cold
+=======================================
+
+The block deck that measures the OTA's input error against RAMP level for
+the model stopped at slow_cold in its DC sweep, with abstol at 1e-15 A.
+The currents that the sweep resolves are pA leakages on SUM, so abstol was
+set to 1e-14 A, still two decades below the smallest leakage that the model
+takes. The deck then ran at all three corners.
+
+26. Sequencer route stuck at about 740 violations
+==================================================
+
+The first runs of the stock flow on the sequencer left detailed routing at
+about 740 violations after its iterations. The platform's tracks do not
+fall on the standard cells' pin grid, so pin access was poor. Tracks on
+the cells' own grid (0.48 um across, 0.42 um along the rows, in
+``flow/make_tracks.tcl``) and 30% of each routing layer held back for global
+routing (``flow/fastroute.tcl``) gave a route with no violation.
+
+27. Sequencer hold slack of 0.086 ns
+====================================
+
+With the clock tree built, the fast corner's hold slack was 0.086 ns, a
+margin too thin for a 5% derate on the hold paths. The flow's hold repair
+now works to a margin of 0.25 ns (HOLD_SLACK_MARGIN), which gave 0.24 ns of
+hold slack after routing with the derate.
+
+28. The reset synchroniser adds one period
+==========================================
+
+RST_N reached the sequencer's registers without a synchronising register,
+so its release could meet a clock edge. One register now releases the
+internal reset. The first pass then begins one clock later: the fast pass
+takes 112.5 cycles in place of 111.5, on transistors at tt and in the
+model, and the model's tests were changed to the new count.
+
+29. Fast pass at slow_cold stops at 6.0 us after the synchroniser
+=================================================================
+
+With the reset synchroniser, the gear fast pass at slow_cold stopped with
+a time step too small at VREF at 6.00091 us, 0.9 ns after a rising clock
+edge, early in the first pass, where before it stopped at 39.24 us. The
+stop moved with the shift of one period, so it is a property of the step
+sequence and not of the event at that edge, as section 22 found.
+
+The CI run of that commit was ended at its 2 h limit inside ``signoff
+run``, and its log does not show which run held it up. The model bench
+repeats the fast pass that the fastpass bench runs, since benches share no
+results, so each corner simulates it twice.
+
+30. A smaller largest step on the stopped long runs
+===================================================
+
+The runs that stop with gear and a 2 ns largest step were run again by hand
+from their signoff decks with other step control, one change at a time,
+while about ten runs shared the machine:
+
+1. Fast pass at slow_cold, largest step 1.8 ns: finished, 0.43 LSB, 112.5
+   cycles, 109 uW, 1000.6 ns from the last gate to the reset, 2258 s of
+   transient analysis (19.1 s a period).
+2. Fast pass at slow_cold, largest step 1.5 ns, reltol 0.8e-4 or trtol 5:
+   each had passed 6.0 us without a stop when it was ended, unfinished, to
+   free the machine.
+3. Fast pass at tt with damped trap (xmu 0.49) and the 2 ns step: stopped at
+   19.13 us, so damped trap does not finish every fast pass either.
+4. Ramp, mismatch samples 5 and 6, largest step 1.8 ns: both finished, with
+   coarse errors of -0.66 and -0.48 LSB (damped trap gave the same, section
+   24) and a DNL of at most 0.0019 LSB. The same step made sample 4 stop at
+   4.0004 us, on the first clock edge, where it finishes with 2 ns.
+
+A smaller step moves the stops rather than removing them, as the failing
+Newton attempt of section 22 predicts. The decks keep 2 ns, whose finishes
+are counted in CI. A 1.8 ns fast pass in CI would finish at slow_cold in
+both the fastpass and model benches, but signoff starts the model bench's
+runs after the thirteen ramps, and a slow_cold fast pass of about 40 minutes
+started there ends past CI's two hours.
