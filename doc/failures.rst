@@ -424,7 +424,9 @@ while about ten runs shared the machine:
 
 A smaller step moves the stops rather than removing them, as the failing
 Newton attempt of section 22 predicts. The decks keep 2 ns, whose finishes
-are counted in CI. A 1.8 ns fast pass in CI would finish at slow_cold in
-both the fastpass and model benches, but signoff starts the model bench's
-runs after the thirteen ramps, and a slow_cold fast pass of about 40 minutes
-started there ends past CI's two hours.
+are counted in CI. A 1.8 ns fast pass was not taken over: its runs at tt
+and fast_hot were ended unfinished, so whether they finish is not known,
+and signoff starts the model bench's runs after the thirteen ramps, so a
+slow_cold fast pass of about 40 minutes there would take CI from about 90
+to about 100 of its 120 minutes (a schedule of the runs in signoff's order,
+with the run times of section 4 of the run record).
