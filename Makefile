@@ -200,10 +200,11 @@ signoff: netlists rtl layout extract
 # Datasheet plots from the folder of a sign-off run
 # ---------------------------------------------------------------------------
 
-RUN ?= build/signoff/tresa
+RUN       ?= build/signoff/tresa
+RUN_LABEL ?=
 
 datasheet-plots:
-	python3 scripts/datasheet_plots.py $(RUN) doc
+	RUN_LABEL="$(RUN_LABEL)" python3 scripts/datasheet_plots.py $(RUN) doc
 
 clean:
 	rm -rf build

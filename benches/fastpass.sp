@@ -173,8 +173,9 @@ xload7 vss vout7 vss vss sg13_hv_nmos w=1u l=1u
 * ---------------------------------------------------------------------------
 
 * Method and tolerances: gear and reltol 1e-4 from the configuration, trtol 7,
-* a largest step of 2 ns (20 ns stopped the run at tt where ph1e rose), and
-* breakpoints near the clock edges. XSPICE would
+* a largest step of 1.8 ns, and breakpoints near the clock edges. 20 ns
+* stopped the run at tt where ph1e rose, and 2 ns at slow_cold (failure log,
+* sections 19 and 30). XSPICE would
 * cut trtol to 1 because of the sequencer's bridges, which triples the run
 * time, so xtrtol sets it back.
 xbp    0 step_breakpoints t0=0
@@ -185,7 +186,7 @@ set xtrtol=7
 save v(clk) v(rst_n) v(xtop.xdemux.gate4) v(xtop.rsth) v(xtop.sum) v(xtop.ramp) v(vdda) v(vddl) i(vdda) i(vddl)
 save v(xtop.xcore.xarray_f_top) v(xtop.xcore.xarray_c_top)
 save v(vout0) v(vout1) v(vout2) v(vout3) v(vout4) v(vref)
-tran 2n 118u 0 2n uic
+tran 1.8n 118u 0 1.8n uic
 rusage trantime totiter traniter tranpoints
 
 * Times on the switch gates, at half of their own swing

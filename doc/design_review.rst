@@ -97,9 +97,11 @@ which would carry the test does not exist yet, and the finding stands in
      - Rows share benches, ten mismatch samples, faults aimed at short
        benches, and a budget of 4 s of CPU per period.
      - The run record keeps the CPU per period of every long run of CI:
-       about 7 s for the ramp and 16 s for the fast pass on the extracted
-       core, over the 4 s budget, and CI takes about 55 minutes on 8 cores.
-       ``.ci/run`` prints its wall time.
+       about 7 s for the ramp and 16 to 19 s for the fast pass on the
+       extracted core, over the 4 s budget. signoff starts the runs in the
+       order of the rows, so the model bench's fast passes start after the
+       thirteen ramps and end last. ``.ci/run`` prints its wall time, and
+       the run record gives it for the CI run of this state.
    * - precise-droop
      - Precise mode refreshes every 4.1 ms, so a hold droops about seven
        times its 600 us figure.

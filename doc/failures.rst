@@ -422,11 +422,14 @@ while about ten runs shared the machine:
    24) and a DNL of at most 0.0019 LSB. The same step made sample 4 stop at
    4.0004 us, on the first clock edge, where it finishes with 2 ns.
 
+5. Fast pass at tt and fast_hot, largest step 1.8 ns, run by hand after
+   the CI run of commit 28b9cbc: both finished, with worst errors of 0.374
+   and 0.171 LSB against 0.376 and 0.172 LSB with 2 ns, the same 112.5
+   cycles and 1000.6 ns, and 1934 to 2010 s of transient analysis.
+
 A smaller step moves the stops rather than removing them, as the failing
-Newton attempt of section 22 predicts. The decks keep 2 ns, whose finishes
-are counted in CI. A 1.8 ns fast pass was not taken over: its runs at tt
-and fast_hot were ended unfinished, so whether they finish is not known,
-and signoff starts the model bench's runs after the thirteen ramps, so a
-slow_cold fast pass of about 40 minutes there would take CI from about 90
-to about 100 of its 120 minutes (a schedule of the runs in signoff's order,
-with the run times of section 4 of the run record).
+Newton attempt of section 22 predicts, so each deck keeps the step whose
+finishes were counted. The fast pass takes 1.8 ns, with which it finished
+at all three corners (2 ns stopped at slow_cold), and its figures moved by
+at most 0.002 LSB. The ramp keeps 2 ns, with which 11 of its 13 CI runs
+finish, since 1.8 ns stopped a sample that 2 ns finishes.

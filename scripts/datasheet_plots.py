@@ -83,10 +83,13 @@ def require(found, run, what):
         raise LevelError(f"no corner of {run} has {what}")
 
 
+RUN_LABEL = os.environ.get("RUN_LABEL", "")
+
+
 def caption(run, parts):
-    """One line naming the run, then each (what, bench, corners, view)."""
+    """One line naming the run (RUN_LABEL, else its folder), then each (what, bench, corners, view)."""
     sources = [f"{what}bench {bench} at {', '.join(names)}, {view}" for what, bench, names, view in parts]
-    return f"Run {os.path.normpath(run)}: " + "; ".join(sources)
+    return f"{RUN_LABEL or 'Run ' + os.path.normpath(run)}: " + "; ".join(sources)
 
 
 # ---------------------------------------------------------------------------

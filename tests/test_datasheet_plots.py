@@ -369,5 +369,16 @@ class MainTest(RunTest):
             self.assertEqual((width, height), (900, 560))
 
 
+class Caption(unittest.TestCase):
+    def test_label_takes_the_place_of_the_folder(self):
+        parts = [("", "model", ["tt"], "model")]
+        self.assertEqual(dp.caption("a/b/", parts), "Run a/b: bench model at tt, model")
+        saved, dp.RUN_LABEL = dp.RUN_LABEL, "CI run of 1234567"
+        try:
+            self.assertEqual(dp.caption("a/b", parts), "CI run of 1234567: bench model at tt, model")
+        finally:
+            dp.RUN_LABEL = saved
+
+
 if __name__ == "__main__":
     unittest.main()
