@@ -206,9 +206,10 @@ the schematic unless they say extracted.
      - serious
      - One shared breakpoint source (benches/breakpoints.spice) covers 320 ns
        after each rising edge and 64 ns after each falling one, every 2 ns,
-       in steps, ramp and fastpass, and the long decks take a largest step
-       of 2 ns. 13 of the 16 long runs of CI finish. The fast pass at
-       slow_cold and two ramp mismatch samples still stop where ph1e rises
+       in steps, ramp and fastpass. The ramp takes a largest step of 2 ns
+       and the fast pass 1.8 ns, each chosen by counted finishes (failure
+       log, section 30). 14 of the 16 long runs of CI finish, and the model
+       bench's three fast passes too. Two ramp mismatch samples still stop
        (failure log, section 21), so their rows are pending as tool rows.
      - Each long run of CI, recorded in the run record as finished or not.
    * - rh-spread

@@ -12,7 +12,8 @@ by Magic with capacitance only, every other block as schematic). Since the
 core is drawn, every bench of ``signoff/tresa.toml`` that holds tresa_core
 simulates its extracted netlist, with the equal parallel fingers that Magic
 gives merged by ``scripts/merge_fingers.py`` (the steps deck at tt moved by
-0.0005 LSB on the coarse error with the merge). No model exists yet.
+0.0005 LSB on the coarse error with the merge). The model's figures
+compare the real-number model with these transistors at the same corner.
 
 2. Block benches
 ================
@@ -139,17 +140,16 @@ schematic at tt.
 4. Long runs
 ============
 
-The ramp and fastpass decks run 161 and 118 clock periods. Their step
-control is gear at reltol 1e-4 with a largest step of 2 ns and the shared
-breakpoint source of ``benches/breakpoints.spice``, chosen after the stops of
-failure log sections 19 and 20. The table gives every long run of one
-``.ci/run`` on a clean clone of the commit that introduced that step control
-(empty HOME, CI=true; 54 min of wall time, the first minutes shared with
-other runs). Every run is on the extracted core. The time per period is
-ngspice's transient analysis time over the simulated periods, taken with
-every core busy. Whether this build of ngspice counts CPU or wall-clock time
-there was not checked, so the figures may include time spent waiting for a
-core.
+The ramp and fastpass decks run 161 and 118 clock periods, and the model
+bench runs the fastpass deck once more at each corner. Their step control
+is gear at reltol 1e-4 with the shared breakpoint source of
+``benches/breakpoints.spice`` and a largest step of 2 ns for the ramp and
+1.8 ns for the fast pass, each chosen by the runs that finish with it
+(failure log, sections 19, 20, 21 and 30). The table gives every long run
+of one ``.ci/run`` on a clean clone of commit 7e11cf2 (empty HOME,
+CI=true, 4897 s of wall time on 8 cores). Every run is on the extracted
+core. The time per period is ngspice's transient analysis time over the
+simulated periods, with every core busy for most of the run.
 
 .. list-table::
    :header-rows: 1
@@ -161,65 +161,73 @@ core.
      - Figures
    * - ramp, tt
      - yes
-     - 7.2 s
+     - 7.7 s
      - 0.289 to 0.312 V
      - DNL 0.0016 LSB, coarse errors -0.263 and -0.268 LSB
    * - ramp, slow_cold
      - yes
-     - 7.3 s
+     - 7.8 s
      - 0.289 to 0.310 V
      - DNL 0.021 LSB, coarse errors -0.116 and -0.132 LSB
    * - ramp, fast_hot
      - yes
-     - 6.9 s
+     - 7.3 s
      - 0.287 to 0.314 V
      - DNL 0.0005 LSB, coarse errors -0.489 and -0.489 LSB
    * - ramp, samples 1 to 4 and 7 to 10
      - yes
-     - 6.3 to 7.1 s
+     - 7.4 to 8.1 s
      - 0.289 to 0.313 V
-     - DNL at most 0.0019 LSB, coarse errors -0.76, -0.39, -0.60, -0.52,
+     - DNL at most 0.0019 LSB, coarse errors -0.76, -0.40, -0.60, -0.52,
        -0.76, -0.63, -0.33 and -0.36 LSB (worst of each pair)
    * - ramp, samples 5 and 6
      - no: time step too small at VREF at 137.125 and 139.111 us
-     - 13.5 s
+     - 14.6 and 14.7 s (over the periods run)
      - 0.289 to 0.313 V
      -
    * - fastpass, tt
      - yes
-     - 16.1 s
+     - 17.8 s
      - 0.289 to 0.312 V
-     - worst error 0.38 LSB, 111.5 cycles, 168 uW, last gate open 1001 ns
+     - worst error 0.374 LSB, 112.5 cycles, 168 uW, last gate open 1000.6 ns
        before the reset, SUM 0.065 to 1.79 V, lv top plates at most 0.44 V
+   * - fastpass, slow_cold
+     - yes
+     - 18.8 s
+     - 0.290 to 0.310 V
+     - worst error 0.431 LSB, 112.5 cycles, 109 uW, 1000.6 ns, SUM 0.092 to
+       1.63 V, lv top plates at most 0.48 V
    * - fastpass, fast_hot
      - yes
-     - 15.8 s
+     - 18.0 s
      - 0.287 to 0.314 V
-     - worst error 0.17 LSB, 111.5 cycles, 275 uW, SUM 0.052 to 1.78 V
-   * - fastpass, slow_cold
-     - no: time step too small at VREF at 39.241 us
-     - 36 s
-     - 0.290 to 0.310 V
-     -
+     - worst error 0.171 LSB, 112.5 cycles, 275 uW, 1000.6 ns, SUM 0.052 to
+       1.78 V, lv top plates at most 0.43 V
+   * - model bench's fast pass, three corners
+     - yes
+     - 17.4 to 18.5 s
+     - as fastpass
+     - the same held levels as the fastpass bench, within the same deck
 
-So 13 of the 16 long runs finished. Before the last change (a 5 ns largest
-step) the same CI set had stopped in ramp samples 6 and 7 (8.11 and 39.1 us)
-of the eight samples that were reached, and with 20 ns the fast pass at tt
-stopped (failure log, section 19). The highest SUM of 1.79 V falls in the
-reset after code 4002, where the hv SUM switches carry it.
+So 14 of the 16 long runs of the rows finished, and the model bench's three
+fast passes too. The stopped ramp samples cost about twice as much a
+period as a finished ramp, because the step shrinks for many periods
+before the stop. The highest SUM
+of 1.79 V falls in the reset after code 4002, where the hv SUM switches
+carry it.
 
-The ramp deck of the first landing cost 11 to 13 s of CPU a period with 525
-MOS devices, and its fastpass deck about 19 s with 855. With one switch set
-per gear and the merged extraction, the ramp deck holds 288 MOS devices and
-the fastpass deck 618. The extracted core with Magic's one-finger devices
-cost about twice the CPU of the merged one on the steps deck. The extracted
-ramp at slow_cold costs 7.3 s a period, so the CI set (13 ramps, 3 fast
-passes, 6 steps runs and the short benches) is about 6 h of CPU, or about 50
-minutes on 8 cores.
+The schedule sets the wall time more than the CPU does. signoff starts the
+runs in the order of the rows, eight at a time: the three fast passes, the
+short benches, the thirteen ramps, then droop and the model bench, whose
+fast passes start about 35 minutes in and end last. The long runs alone
+took 8.4 h of transient analysis (4.9 h for the ramps, 3.6 h for the six
+fast passes). The same set with the fast pass at 2 ns (commit 28b9cbc,
+whose slow_cold fast pass stopped at 6.0 us) took 4566 s.
 
 The fast pass from holds at 2.7 V (``make fastpass-high``, tt) finished with
-a worst error of 0.37 LSB, 111.5 cycles, SUM from 0.065 to 1.79 V and at most
-0.44 V on the top plates that the lv switches see.
+a worst error of 0.37 LSB, 111.5 cycles (before the reset synchroniser),
+SUM from 0.065 to 1.79 V and at most 0.44 V on the top plates that the lv
+switches see.
 
 5. Crossings
 ============
@@ -352,7 +360,9 @@ flip as a difference, and row switch_gap holds them at every corner.
 6. Planted faults
 =================
 
-Each fault is a patch that signoff applies to a copy.
+Each fault is a patch that signoff applies to a copy. The first three are
+``[[fault]]`` entries, and their results come from the faults checks of the
+CI run of commit 7e11cf2.
 
 .. list-table::
    :header-rows: 1
@@ -362,26 +372,30 @@ Each fault is a patch that signoff applies to a copy.
      - Result
    * - hold PMOS typed 8 um wide (``tests/faults/hold_pmos_typed_wide.patch``)
      - hold_droop_low
-     - 35.5 LSB against 3.62 LSB clean, caught (``signoff sim`` droop at
-       fast_hot on a patched copy)
-   * - one unit's straps left off (``tests/faults/fine_straps_left_off.patch``)
+     - 35.5 LSB at fast_hot against 3.62 LSB clean, caught
+   * - gear rule typed ">" for ">=" (``tests/faults/gear_rule_strict.patch``)
+     - seq_bench_failures
+     - 6 failures against 0 clean, caught
+   * - fine unit's straps left off (``tests/faults/fine_straps_left_off.patch``)
      - lvs of tresa_core
-     - F_TOP and F_BOT unmatched, caught (``signoff run
-       signoff/tresa_core.toml``)
+     - F_TOP, F_BOT and two more nets unmatched, caught
    * - R_h typed ten times short (``tests/faults/hold_resistor_unit_slip.patch``,
        ``make fault-fastpass``)
      - fast_pass_error_tt
-     - not shown: the fast pass of the patched copy stopped with a time step
-       too small at VREF at 8.001 us (failure log, section 21)
+     - not shown: with the earlier 2 ns step, the fast pass of the patched
+       copy stopped with a time step too small at VREF at 8.001 us (failure
+       log, section 21); not run again with 1.8 ns
    * - Miller capacitor typed 2 um wide (``tests/faults/miller_cap_typed_short.patch``)
      - ota_phase_margin
      - not caught: 88 to 105 deg against 76 to 82 deg clean. A listed miss,
        not a [[fault]] (failure log, section 18)
 
+No fault yet moves a figure of the model past its limit (failure log,
+section 23).
+
 7. Not run
 ==========
 
 The following were not run in this record: a ramp at reltol 1e-5 (the steps
-deck reruns itself at reltol 1e-5 in every run instead), reruns of the three
-stops of section 4 with saved nets, and the model, the sequencer's bench
-around it, its reset test and its flow.
+deck reruns itself at reltol 1e-5 in every run instead), the fast pass from
+holds at 2.7 V and the R_h fault with the 1.8 ns step.

@@ -30,51 +30,59 @@ clock and a 0.3 V reference.
 Every block is on transistors of the kit, and tresa_core is drawn, passes
 DRC and LVS, and is simulated from its extraction wherever a bench holds it.
 The table gives each row of the specification with its figure at the worst
-corner of the CI run on this commit (`signoff run signoff/tresa.toml`, run
+corner of the CI run of commit 7e11cf2 (`.ci/run` on a clean clone, run
 record section 4), its margin and its view: extracted means tresa_core from
 its layout with the other blocks as schematic. Rows that ngspice could not
 finish everywhere are pending with a reason that starts with "tool:" in
-`signoff/pending`.
+`signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every corner.
 
 | Row | Limit | Worst figure | Corner | Margin | View | Status |
 |---|---|---|---|---|---|---|
-| fast_pass_error_tt | 3 LSB | 0.38 LSB | tt | 2.62 LSB | extracted | met |
-| fast_pass_error | 3 LSB | 0.38 LSB (tt), 0.17 LSB (fast_hot) | tt | 2.62 LSB | extracted | pending, tool: the slow_cold run stops |
-| fast_pass_cycles | 120 cycles | 111.5 cycles | tt, fast_hot | 8.5 cycles | extracted | pending, tool: the slow_cold run stops |
+| fast_pass_error_tt | 3 LSB | 0.374 LSB | tt | 2.63 LSB | extracted | met |
+| fast_pass_error | 3 LSB | 0.431 LSB | slow_cold | 2.57 LSB | extracted | met |
+| fast_pass_cycles | 120 cycles | 112.5 cycles | every corner | 7.5 cycles | extracted | met |
 | power | 600 uW | 168 uW | tt | 432 uW | extracted | met |
 | ota_phase_margin | 55 deg | 74.8 deg | slow_cold | 19.8 deg | schematic | met |
 | bias_startup | 20 us | 8.34 us | slow_cold | 11.7 us | schematic | met |
 | fine_dnl | 0.5 LSB | 0.021 LSB | slow_cold | 0.48 LSB | extracted | met |
 | fine_dnl_mismatch | 0.5 LSB | 0.0019 LSB in 8 of 10 samples | tt | 0.50 LSB | extracted | pending, tool: 2 samples stop |
-| coarse_step | 1 LSB | -0.49 LSB | fast_hot | 0.51 LSB | extracted | met |
-| coarse_step_mismatch | 1 LSB | -0.76 LSB in 8 of 10 samples | tt | 0.24 LSB | extracted | pending, tool: 2 samples stop |
+| coarse_step | 1 LSB | -0.489 LSB | fast_hot | 0.51 LSB | extracted | met |
+| coarse_step_mismatch | 1 LSB | -0.764 LSB in 8 of 10 samples | tt | 0.24 LSB | extracted | pending, tool: 2 samples stop |
 | hold_droop_low | 4 LSB | 3.62 LSB | fast_hot | 0.38 LSB | schematic | met |
 | hold_droop_high | 4 LSB | 0.48 LSB | fast_hot | 3.52 LSB | schematic | met |
-| model_match, model_inl | 1 and 4 LSB | 0.57 and 0.29 LSB at tt (`signoff sim`, not CI) | tt | 0.43 and 3.71 LSB | model against extracted | pending, tool: the slow_cold fast pass stops |
+| model_match | 1 LSB | 0.702 LSB | fast_hot | 0.30 LSB | model against extracted | met |
+| model_inl | 4 LSB | 0.360 LSB | fast_hot | 3.64 LSB | model | met |
+| model_inl_stretch (stretch) | 2 LSB | 0.360 LSB | fast_hot | 1.64 LSB | model | met |
 | noise_stretch (stretch) | 150 uV | 107 uV, an estimate | tt | 43 uV | extracted | met |
-| seq_* | | 585 and 4120 cycles, 0 failures, 0 unknown outputs, 0 violations, slack 393 and 0.24 ns (`signoff sim`, not CI) | | | RTL | met in bench runs, not yet in CI |
+| seq_fast_cycles | 600 cycles | 585 cycles | | 15 cycles | RTL around the model | met |
+| seq_precise_cycles | 4200 cycles | 4120 cycles | | 80 cycles | RTL around the model | met |
+| seq_bench_failures | 0 | 0 | | | RTL around the model | met |
+| seq_reset_unknowns | 0 | 0 | | | RTL | met |
+| seq_route_violations | 0 | 0 | | | routed block | met |
+| seq_setup_slack | 0 ns | 393.3 ns | slow and fast | 393.3 ns | routed block | met |
+| seq_hold_slack | 0 ns | 0.239 ns | slow and fast | 0.239 ns | routed block | met |
 
 The project's own rows follow, from the same run. The steps rows are met in
 both gears at every corner.
 
 | Row | Limit | Worst figure | Corner | View | Status |
 |---|---|---|---|---|---|
-| gate_open_before_reset | at least 100 ns | 1001 ns | tt, fast_hot | extracted | pending, tool: the slow_cold run stops |
+| gate_open_before_reset | at least 100 ns | 1000.6 ns | every corner | extracted | met |
 | sum_settled_at_turn_off | within 1 mV | -0.21 mV | fast_hot | extracted | met |
 | vref_settled_at_turn_off | within 1 mV | -0.001 mV | tt | extracted | met |
 | switch_gap | at least 5 ns | 8.25 ns | fast_hot | extracted | met |
 | ph1e_lead | at least 5 ns | 8.25 ns | fast_hot | extracted | met |
 | ph2_budget | at most 500 ns | 276 ns | slow_cold | extracted | met |
 | steps_reltol | at most 0.05 LSB | 0.0028 LSB | fast_hot | extracted | met |
-| core_coarse_step (tresa_core) | within 1 LSB | -0.49 LSB | fast_hot | extracted | met |
+| core_coarse_step (tresa_core) | within 1 LSB | -0.488 LSB | fast_hot | extracted | met |
 | core_area (tresa_core) | at most 60000 um2 | 25262 um2 | | layout | met |
 
 tresa_core passes DRC and LVS (`signoff run signoff/tresa_core.toml`, SIGNOFF
 PASS). The planted circuit fault (the hold PMOS typed ten times wide) fails
-hold_droop_low, and the planted layout fault (the fine unit's straps left off)
-fails LVS. The sequencer's own Icarus test passes: the specification's fast
-pass takes 112 periods, the worst set of eight codes 585 and a precise pass
-to 4095 takes 4120.
+hold_droop_low, the planted logic fault (the gear rule typed ">" for ">=")
+fails seq_bench_failures, and the planted layout fault (the fine unit's
+straps left off) fails LVS. The planted fault that must move a figure of
+the model is not built yet.
 
 ## 2. Pins
 
@@ -107,7 +115,8 @@ ramp is parked, and one idle period follows every dwell, so a gate is always
 open again before the next step or reset moves RAMP. In fast mode the step
 is coarse while the next pending code is at least 64 counts away. The pass
 of the specification (codes 0, 644, 1930, 3213 and 4002) takes 112 periods
-with its reset, the longest fast pass of eight codes takes 585 and a precise
+of the sequencer with its reset (112.5 clock cycles on transistors, from
+the first clock edge after RST_N is released), the longest fast pass of eight codes takes 585 and a precise
 pass to code 4095 takes 4120.
 
 A step ends as follows. When CLK rises, the selected gear's SUM switches
@@ -138,7 +147,9 @@ tools are there, runs `make test` and prints its own wall time. Two longer
 runs are make targets whose results are kept in the run record:
 `make fastpass-high` (the fast pass from holds at 2.7 V) and
 `make fault-fastpass` (R_h typed ten times short, on a copy, which must make
-fast_pass_error_tt fail). The CI run takes about 55 minutes on 8 cores.
+fast_pass_error_tt fail). The CI run took 4897 s on 8 cores (run record,
+section 4). Its long runs alone take 8.4 h of CPU, so on a machine of 2
+cores it could not finish within CI's two hours.
 
 `make schematic-png` prints the schematics of tresa_ota, tresa_hold and
 tresa_phase to `doc/sch_tresa_ota.png`, `doc/sch_tresa_hold.png` and
@@ -147,7 +158,8 @@ Debian packages xvfb and xauth (`apt-get install -y xvfb xauth`), which CI
 does not install, and CI does not make the pictures.
 
 `make datasheet-plots` draws the datasheet's curves into `doc/` from the
-folder of one sign-off run (`RUN=build/signoff/tresa` unless given). Only
+folder of one sign-off run (`RUN=build/signoff/tresa` unless given), and
+`RUN_LABEL` names that run in the captions. Only
 this target needs the Python package matplotlib (`python3 -m pip install
 matplotlib`). A plot leaves out a corner whose files are missing, and the
 target fails if a plot has no corner at all.
@@ -175,7 +187,9 @@ The sources are arranged as follows.
 | `netlist/` | Hand-written array, core, drivers and demultiplexer, and the top level written by `scripts/make_top.py` |
 | `layout/` | The Magic Tcl script that draws tresa_core |
 | `rtl/` | The sequencer and its d_cosim wrapper |
+| `model/` | The real-number model, its fast-pass and ramp runs, and its typical parameters written by the model bench |
+| `flow/` | The OpenROAD flow's configuration, constraints and scripts for the sequencer |
 | `benches/` | ngspice decks, one for each bench of `signoff/tresa.toml`, and the shared breakpoint source of the long decks |
-| `scripts/` | Post scripts of the fastpass, ramp and steps benches, the finger merge of the extracted core, the layout helpers, the top-level generator and the datasheet plots |
+| `scripts/` | Post scripts of the fastpass, ramp and steps benches, the model bench, the sequencer's flow run, the finger merge of the extracted core, the layout helpers, the top-level generator and the datasheet plots |
 | `tests/` | Unit tests, test inputs in `tests/cases/`, the sequencer's Icarus test, planted faults |
-| `doc/` | Design review, run record, failure log, the picture of the drawn core and the pictures of three schematics |
+| `doc/` | Datasheet with its curves, design review, run record, failure log, the picture of the drawn core and the pictures of three schematics |
