@@ -7,6 +7,7 @@ import os
 import re
 import sys
 
+import fastpass_post
 import model_figures as mf
 from levels import LevelError, read_table
 from model_bench import FAILURE, STEPPING
@@ -116,13 +117,7 @@ def ramp_linearity(levels):
 
 def held_errors(held):
     """[(code, error in LSB)] of every held level from the end-point line, as fastpass_post takes it."""
-    if len(held) < 3:
-        raise LevelError(f"{len(held)} held levels; the line needs two ends and one code between")
-    low, high = min(held), max(held)
-    lsb = (held[high] - held[low]) / (high - low)
-    if lsb <= 0:
-        raise LevelError(f"the held levels fall with the code (LSB {lsb:.3g} V)")
-    return [(code, (held[code] - held[low]) / lsb - (code - low)) for code in sorted(held)]
+    return fastpass_post.held_errors(held)[1]
 
 
 def ota_curves(rows):

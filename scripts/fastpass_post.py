@@ -14,15 +14,21 @@ import sys
 from levels import LevelError, main, read_table
 
 
-def figures(held):
-    """[(name, value)]: the worst |error| in LSB, then each middle code's error."""
+def held_errors(held):
+    """(LSB in volts, [(code, error in LSB)] of every held level from the end-point line)."""
     if len(held) < 3:
         raise LevelError(f"{len(held)} held levels; the line needs two ends and one code between")
     low, high = min(held), max(held)
     lsb = (held[high] - held[low]) / (high - low)
     if lsb <= 0:
         raise LevelError(f"the held levels fall with the code (LSB {lsb:.3g} V)")
-    errors = [(code, (held[code] - held[low]) / lsb - (code - low)) for code in sorted(held) if low < code < high]
+    return lsb, [(code, (held[code] - held[low]) / lsb - (code - low)) for code in sorted(held)]
+
+
+def figures(held):
+    """[(name, value)]: the worst |error| in LSB, then each middle code's error."""
+    lsb, errors = held_errors(held)
+    errors = errors[1:-1]
     result = [("worst_err_lsb", max(abs(error) for _, error in errors)), ("lsb_uv", lsb * 1e6)]
     result += [(f"err_{code}_lsb", error) for code, error in errors]
     return result
