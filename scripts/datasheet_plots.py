@@ -10,7 +10,7 @@ import sys
 import fastpass_post
 import model_figures as mf
 from levels import LevelError, read_table
-from model_bench import FAILURE, STEPPING
+from model_bench import void_lines
 
 RAMP_CODES = 4096
 CORNER_ORDER = ("tt", "slow_cold", "fast_hot")
@@ -55,7 +55,7 @@ def core_view(folder):
 def ran_clean(log):
     """True if an ngspice log holds no line that voids the run."""
     with open(log, errors="replace") as handle:
-        return not any(FAILURE.search(line) and not STEPPING.match(line) for line in handle)
+        return not void_lines(handle.read())
 
 
 def transistor_table(run, corner):

@@ -67,12 +67,17 @@ def start_ngspice(deck, folder):
     return subprocess.Popen(["ngspice", "-b", deck + ".sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
+def void_lines(text):
+    """The lines of an ngspice log that void its run."""
+    return [line.strip() for line in text.splitlines() if FAILURE.search(line) and not STEPPING.match(line)]
+
+
 def finish_ngspice(process, deck, folder):
     """The log of a finished run, or LevelError if ngspice failed."""
     code = process.wait()
     with open(os.path.join(folder, deck + ".log")) as handle:
         text = handle.read()
-    bad = [line.strip() for line in text.splitlines() if FAILURE.search(line) and not STEPPING.match(line)]
+    bad = void_lines(text)
     if code != 0 or bad:
         raise LevelError(f"{deck}: ngspice exit {code}; " + "; ".join(bad[:5]))
     return text
