@@ -433,3 +433,67 @@ finishes were counted. The fast pass takes 1.8 ns, with which it finished
 at all three corners (2 ns stopped at slow_cold), and its figures moved by
 at most 0.002 LSB. The ramp keeps 2 ns, with which 11 of its 13 CI runs
 finish, since 1.8 ns stopped a sample that 2 ns finishes.
+
+31. Damped trap and more Newton iterations on the ramp
+======================================================
+
+Two more step controls were tried on the ramp by hand, each from the
+signoff decks of the CI run of commit 7e11cf2 (the same circuit as now),
+run one at a time in folders of their own with the kit's ``.spiceinit``:
+
+1. Damped trap (method=trap xmu=0.49), with the deck's breakpoints and 2 ns
+   largest step, on the nine ramps of CI that section 24 had not run
+   (slow_cold and mismatch samples 1 to 4 and 7 to 10). Samples 7 and 8
+   stopped with a time step too small at VREF at 39.1156 and 37.1271 us,
+   116 and 127 ns after a rising clock edge, where ph1e rises at tt, as in
+   the gear stops of samples 5 and 6. The other seven were ended unfinished
+   once two had stopped, since damped trap could no longer finish every
+   ramp.
+2. itl4 = 1000 in place of 100 on sample 4 with a 1.8 ns largest step,
+   whose stop at 4.0004 us (trouble with node rst) a deck cut to 8 us
+   shows within a minute: the same stop at the same instant. So the
+   attempt that fails is not one that more iterations would finish.
+
+Over the three step controls counted on this circuit, gear at 2 ns stops
+two of the thirteen ramps of CI (samples 5 and 6), gear at 1.8 ns stops
+sample 4, and damped trap stops samples 7 and 8, each at the edge where
+ph1e rises or at a clock edge. No step control found finishes every ramp,
+so the ramp keeps gear at 2 ns and its two mismatch rows stay pending as
+a limit of the simulator. The design change that section 22 points to, a
+ph1e delay whose RC node does not cross a logic threshold, is not tried:
+any change of the circuit draws a new set of stops, and only a whole CI
+run can count them.
+
+32. More model-fault candidates
+===============================
+
+Section 23's search was carried on with the model bench's block decks and
+the model's 4096-step ramp, run by hand without the transistor fast pass,
+on the extracted core of the CI run of commit 7e11cf2 with one device of
+its netlist changed. Largest model INL of each slip, at the corners run:
+
+1. The output bias of tresa_bias (MNO) typed 40 um wide for 4 um, ten
+   times IB: 0.47 LSB at tt, 0.49 at slow_cold, 0.77 at fast_hot (gain
+   43 dB at 0.3 V there).
+2. The bias resistor typed 8.2 um long for 82 um: 0.80 LSB at slow_cold;
+   at fast_hot the OTA no longer reaches 1.65 V, so the model bench fails
+   and the slip is no catch.
+3. The reset switch drawn as sg13_lv_nmos: 2.79 LSB at fast_hot, with a
+   SUM leakage of 11 pA at 0.5 V rising to 39 pA at 2.75 V; with the lv
+   device's own 0.13 um length, 1.60 LSB (8 to 17 pA).
+4. The OTA's output NMOS drawn as sg13_lv_nmos: 1.84 LSB at slow_cold, 0.16
+   at fast_hot. Its output PMOS as sg13_lv_pmos: 1.94 and 0.76 LSB.
+5. The floating class-AB NMOS as sg13_lv_nmos: 1.04 and 0.06 LSB; its PMOS
+   as sg13_lv_pmos: 1.33 LSB at slow_cold.
+6. The OTA's NMOS current source into the first stage given four fingers
+   for two: the OTA no longer covers the range, so the model bench fails.
+   Its PMOS source into the class-AB gate given four for two: 0.22 LSB.
+
+The model's INL has two causes only: SUM's error against the RAMP level,
+through which each step scales with SUM, and the SUM leakage integrated
+over the 4.1 ms of the precise ramp. A leakage that grows in proportion to
+the level bows the ramp by about G dV T / (8 C_int), so 4 LSB needs some
+50 pA of leakage across C_int at 2.4 V, more than the lv reset switch
+gives. The class-AB OTA holds its gain against each single slip of a size
+or a device kind that still lets it cover the range, so the model fault
+stays pending.
