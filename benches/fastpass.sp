@@ -237,7 +237,8 @@ meas tran held1 find v(vout1) at=$&t_held
 meas tran held2 find v(vout2) at=$&t_held
 meas tran held3 find v(vout3) at=$&t_held
 meas tran held4 find v(vout4) at=$&t_held
-let samples = vector(5)
+* zeros stand where a measure finds no level, and fastpass_post refuses them
+let samples = vector(5) * 0
 let samples[0] = held0
 let samples[1] = held1
 let samples[2] = held2

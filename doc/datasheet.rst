@@ -499,6 +499,11 @@ The largest hold leakage at fast_hot is that of a hold at 0 V, below the
 range; at the 0.3 V end the droop bench gives 3.62 LSB over 600 us, about
 16 pA.
 
+seq_bench runs the model outside the model bench, so it reads the tt
+parameters from ``model/params_tt.txt``, which ``make model-params`` copies
+from the model bench of a sign-off run (now that of the CI run of commit
+7e11cf2).
+
 7. Sequencer
 ============
 

@@ -21,7 +21,7 @@ def held_errors(held):
     low, high = min(held), max(held)
     lsb = (held[high] - held[low]) / (high - low)
     if lsb <= 0:
-        raise LevelError(f"the held levels fall with the code (LSB {lsb:.3g} V)")
+        raise LevelError(f"the held levels do not rise with the code (LSB {lsb:.3g} V)")
     return lsb, [(code, (held[code] - held[low]) / lsb - (code - low)) for code in sorted(held)]
 
 

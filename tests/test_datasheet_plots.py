@@ -249,7 +249,7 @@ class FolderTest(RunTest):
         self.assertEqual(dp.corners(self.run, "noise"), [])
 
     def test_stopped_fast_pass_is_not_a_table(self):
-        # the deck's placeholders 0 to 4 V after a stopped transient
+        # placeholders of 0 to 4 V, as the deck wrote them after a stopped transient before it wrote zeros
         placeholders = os.path.join(CASES, "held_stopped_run.txt")
         folder = fastpass_corner(self.run, "slow_cold", {}, "fastpass_stopped.log")
         shutil.copy(placeholders, os.path.join(folder, "held.txt"))

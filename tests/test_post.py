@@ -136,6 +136,10 @@ class FastPassTest(unittest.TestCase):
         with self.assertRaises(LevelError):
             fastpass_post.figures({0: 2.6, 644: 2.0, 4002: 0.3})
 
+    def test_stopped_run_zeros_fail(self):
+        with self.assertRaises(LevelError):
+            fastpass_post.figures({code: 0.0 for code in (0, 644, 1930, 3213, 4002)})
+
 
 class TableTest(unittest.TestCase):
 
