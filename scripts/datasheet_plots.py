@@ -6,9 +6,11 @@ import math
 import os
 import re
 import sys
+import textwrap
 
 import fastpass_post
 import model_figures as mf
+import ramp_post
 from levels import LevelError, read_table
 from model_bench import void_lines
 
@@ -17,6 +19,13 @@ CORNER_ORDER = ("tt", "slow_cold", "fast_hot")
 CORNER_COLORS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 FIGURE_INCHES = (9.0, 5.6)
 FIGURE_DPI = 100
+CAPTION_CHARACTERS = 140
+SAMPLE_COLOR = "0.35"
+SAMPLE = re.compile(r"_sample_(\d+)$")
+LOOP_MODES = {"0": "reset", "1": "fine", "2": "coarse"}
+LOOP_GATES = {"1": "hold gate closed", "0": "hold gate open"}
+OUTPUT_RANGE = (0.3, 2.7)
+PRECISE_PASS = RAMP_CODES * mf.PERIOD
 
 
 # ---------------------------------------------------------------------------
@@ -79,6 +88,40 @@ def transistor_table(run, corner):
     return None
 
 
+def run_order(name):
+    """Sort key: the specification's corners, other corners, then mismatch samples by number."""
+    sample = SAMPLE.search(name)
+    if sample:
+        return 2, name[:sample.start()], int(sample.group(1))
+    if name in CORNER_ORDER:
+        return 0, "", CORNER_ORDER.index(name)
+    return 1, name, 0
+
+
+def unusable(folder, names, log):
+    """Why a bench folder is left out (a file missing or an ngspice run that stopped), or None."""
+    for name in (*names, log):
+        if not os.path.exists(os.path.join(folder, name)):
+            return f"no {name}"
+    if not ran_clean(os.path.join(folder, log)):
+        return "ngspice stopped"
+    return None
+
+
+def deck_temperature(path):
+    """The .temp of a deck or header in degrees C."""
+    if not os.path.exists(path):
+        raise LevelError(f"{path}: no such file")
+    with open(path, errors="replace") as handle:
+        found = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", handle.read())
+    if len(found) != 1:
+        raise LevelError(f"{path}: {len(found)} .temp lines")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise LevelError(f"{path}: .temp {found[0]} is not a number") from None
+
+
 def require(found, run, what):
     if not found:
         raise LevelError(f"no corner of {run} has {what}")
@@ -87,10 +130,16 @@ def require(found, run, what):
 RUN_LABEL = os.environ.get("RUN_LABEL", "")
 
 
-def caption(run, parts):
-    """One line naming the run (RUN_LABEL, else its folder), then each (what, bench, corners, view)."""
+def caption(run, parts, left_out=()):
+    """One line naming the run (RUN_LABEL, else its folder), then each (what, bench, corners, view).
+
+    left_out holds (corner or sample, reason) of the folders that were not used.
+    """
     sources = [f"{what}bench {bench} at {', '.join(names)}, {view}" for what, bench, names, view in parts]
-    return f"{RUN_LABEL or 'Run ' + os.path.normpath(run)}: " + "; ".join(sources)
+    text = f"{RUN_LABEL or 'Run ' + os.path.normpath(run)}: " + "; ".join(sources)
+    if left_out:
+        text += "; left out " + ", ".join(f"{name} ({reason})" for name, reason in left_out)
+    return text
 
 
 # ---------------------------------------------------------------------------
@@ -173,6 +222,93 @@ def hold_curves(path):
             "pedestal_lsb": [(level, pedestal / mf.LSB) for level, pedestal in tables["pedestal_v"]]}
 
 
+def coarse_errors(path):
+    """{window: coarse-step error in LSB} of one ramp bench run, as ramp_post takes it."""
+    # ramp_post gives the errors under one name, in the order of its COARSE_STEPS
+    errors = [value for name, value in ramp_post.compute(path) if name == "coarse_err_lsb"]
+    if len(errors) != len(ramp_post.COARSE_STEPS):
+        raise LevelError(f"{path}: {len(errors)} coarse errors, expected {len(ramp_post.COARSE_STEPS)}")
+    return dict(zip(ramp_post.COARSE_STEPS, errors))
+
+
+def loop_configurations(deck):
+    """Labels of the ota_loop deck's configurations, in the order in which they print pm_deg."""
+    if not os.path.exists(deck):
+        raise LevelError(f"{deck}: no such file")
+    values, labels = {}, []
+    with open(deck) as handle:
+        for number, line in enumerate(handle, 1):
+            setting = re.match(r"\s*(?:\.param|alterparam)\s+(mode|sel)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+            if setting:
+                values[setting.group(1).lower()] = setting.group(2)
+            elif re.match(r"\s*print\s+pm_deg\s*$", line, re.IGNORECASE):
+                mode, gate = values.get("mode"), values.get("sel")
+                if mode not in LOOP_MODES or gate not in LOOP_GATES:
+                    raise LevelError(f"{deck}:{number}: pm_deg printed with mode {mode} and sel {gate}")
+                labels.append(f"{LOOP_MODES[mode]}, {LOOP_GATES[gate]}")
+    if not labels:
+        raise LevelError(f"{deck}: prints no pm_deg")
+    return labels
+
+
+def printed_series(text, name):
+    """Every value of the 'name = value' lines of an ngspice log, in order."""
+    values = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise LevelError(f"{name}: not a number '{words[2]}'") from None
+            if not math.isfinite(value):
+                raise LevelError(f"{name}: not finite")
+            values.append(value)
+    return values
+
+
+def loop_margins(deck, log):
+    """[(configuration, phase margin in degrees, unity-gain frequency in Hz)] of one ota_loop run."""
+    labels = loop_configurations(deck)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    margins, unity = printed_series(text, "pm_deg"), printed_series(text, "f_unity")
+    for name, values in (("pm_deg", margins), ("f_unity", unity)):
+        if len(values) != len(labels):
+            raise LevelError(f"{log}: {len(values)} {name} lines, the deck has {len(labels)} configurations")
+    if any(frequency <= 0 for frequency in unity):
+        raise LevelError(f"{log}: a unity-gain frequency is not positive")
+    return list(zip(labels, margins, unity))
+
+
+def hold_droop(path):
+    """[(hold level, RAMP level, droop in LSB)] over one precise pass, inside the output range.
+
+    The droop is the leakage into the open hold times the pass, over the hold
+    capacitance, from the model's parameter file.
+    """
+    scalars, tables = read_params(path)
+    for name in ("hold_cap_f", "leak_low_ramp_v", "leak_high_ramp_v"):
+        if name not in scalars:
+            raise LevelError(f"{path}: no {name}")
+    if scalars["hold_cap_f"] <= 0:
+        raise LevelError(f"{path}: hold_cap_f is not positive")
+    low, high = OUTPUT_RANGE
+    droops = []
+    for name, ramp in (("hold_leak_low_a", scalars["leak_low_ramp_v"]),
+                       ("hold_leak_high_a", scalars["leak_high_ramp_v"])):
+        rows = [(level, leak) for level, leak in tables.get(name, []) if low - 1e-6 <= level <= high + 1e-6]
+        if len(rows) < 2:
+            raise LevelError(f"{path}: no {name} table from {low} to {high} V")
+        droops += [(level, ramp, leak * PRECISE_PASS / scalars["hold_cap_f"] / mf.LSB) for level, leak in rows]
+    return droops
+
+
+def worst_droop(droops):
+    """The (hold level, RAMP level, droop) of largest magnitude."""
+    return max(droops, key=lambda row: abs(row[2]))
+
+
 # ---------------------------------------------------------------------------
 # Plot data
 # ---------------------------------------------------------------------------
@@ -239,6 +375,83 @@ def hold_data(run):
             "figures": figures}
 
 
+def coarse_data(run):
+    runs, left_out, views = [], [], {}
+    for name in sorted(corners(run, "ramp"), key=run_order):
+        folder = bench_folder(run, "ramp", name)
+        reason = unusable(folder, ("levels.txt",), "run.log")
+        if reason:
+            left_out.append((name, reason))
+            runs.append((name, None))
+            continue
+        runs.append((name, coarse_errors(os.path.join(folder, "levels.txt"))))
+        views.setdefault(core_view(folder), []).append(name)
+    require(views, run, "a finished ramp bench run")
+    parts = [("", "ramp", names, view) for view, names in views.items()]
+    figures = [(f"{name} coarse_err_{window}_lsb", error)
+               for name, errors in runs if errors for window, error in errors.items()]
+    return {"runs": runs, "caption": caption(run, parts, left_out), "figures": figures}
+
+
+def margin_data(run):
+    curves, left_out = [], []
+    for corner in corners(run, "ota_loop"):
+        folder = bench_folder(run, "ota_loop", corner)
+        reason = unusable(folder, ("run.sp",), "run.log")
+        if reason:
+            left_out.append((corner, reason))
+            continue
+        curves.append((corner, loop_margins(os.path.join(folder, "run.sp"), os.path.join(folder, "run.log"))))
+    require(curves, run, "a finished ota_loop run")
+    names = [corner for corner, _ in curves]
+    labels = [label for label, _, _ in curves[0][1]]
+    for corner, rows in curves[1:]:
+        if [label for label, _, _ in rows] != labels:
+            raise LevelError(f"the ota_loop configurations at {corner} differ from those at {names[0]}")
+    # the deck builds its own core, opened at the OTA output, from the schematic blocks
+    parts = [("", "ota_loop", names, "schematic, loop opened at the OTA output")]
+    figures = []
+    for corner, rows in curves:
+        figures += [(f"{corner} pm_deg_min", min(margin for _, margin, _ in rows)),
+                    (f"{corner} f_unity_mhz_min", min(unity for _, _, unity in rows) / 1e6),
+                    (f"{corner} f_unity_mhz_max", max(unity for _, _, unity in rows) / 1e6)]
+    return {"curves": curves, "caption": caption(run, parts, left_out), "figures": figures}
+
+
+def droop_data(run):
+    model, left_out = [], []
+    for corner in corners(run, "model"):
+        folder = bench_folder(run, "model", corner)
+        params = f"params_{corner}.txt"
+        reason = unusable(folder, (params, "header.spice"), "model_leak.log")
+        if reason:
+            left_out.append((f"model {corner}", reason))
+            continue
+        temperature = deck_temperature(os.path.join(folder, "header.spice"))
+        model.append((corner, temperature, worst_droop(hold_droop(os.path.join(folder, params)))))
+    require(model, run, "params_CORNER.txt beside a clean model_leak.log")
+
+    bench = []
+    for corner in corners(run, "droop"):
+        folder = bench_folder(run, "droop", corner)
+        reason = unusable(folder, ("run.sp",), "run.log")
+        if reason:
+            left_out.append((f"droop {corner}", reason))
+            continue
+        with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+            printed = mf.printed_values(handle.read(), ("low_4ms_lsb", "high_4ms_lsb"))
+        bench.append((corner, deck_temperature(os.path.join(folder, "run.sp")), printed))
+
+    parts = [("leakage from ", "model (deck model_leak)", [corner for corner, _, _ in model], "schematic holds")]
+    if bench:
+        parts.append(("", "droop", [corner for corner, _, _ in bench], "schematic holds"))
+    figures = [(f"{corner} droop_lsb at {temperature:g} C, hold {level:.1f} V, RAMP {ramp:.1f} V", droop)
+               for corner, temperature, (level, ramp, droop) in model]
+    figures += [(f"{corner} droop bench {name}", value)
+                for corner, _, printed in bench for name, value in printed.items()]
+    return {"model": model, "bench": bench, "caption": caption(run, parts, left_out), "figures": figures}
+
+
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
@@ -257,8 +470,9 @@ def new_figure(rows, columns, **options):
 
 
 def finish(plt, figure, text, path):
-    figure.text(0.01, 0.012, text, fontsize=8, color="0.3", ha="left", va="bottom")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(text, CAPTION_CHARACTERS)
+    figure.text(0.01, 0.012, "\n".join(lines), fontsize=8, color="0.3", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.012 + 0.028 * len(lines), 1, 1))
     figure.savefig(path, dpi=FIGURE_DPI)
     plt.close(figure)
 
@@ -326,11 +540,91 @@ def draw_hold(data, path):
     finish(plt, figure, data["caption"], path)
 
 
+COARSE_MARKERS = (("bottom", "v", -0.12), ("top", "^", 0.12))
+DROOP_BENCH_MARKERS = (("low_4ms_lsb", "x", "hold 0.3 V, RAMP 2.7 V"), ("high_4ms_lsb", "+", "hold 2.7 V, RAMP 0.3 V"))
+
+
+def draw_coarse(data, path):
+    plt, figure, axes = new_figure(1, 1)
+    for index, (name, errors) in enumerate(data["runs"]):
+        if errors is None:
+            axes.text(index, 0, "left out", rotation=90, ha="center", va="center", fontsize=8, color="0.5")
+            continue
+        tone = color(name) or SAMPLE_COLOR
+        for window, marker, shift in COARSE_MARKERS:
+            axes.plot(index + shift, errors[window], marker=marker, markersize=8, linestyle="none", color=tone)
+    for window, marker, _ in COARSE_MARKERS:
+        axes.plot([], [], marker=marker, linestyle="none", color="0.2", label=f"{window} coarse step")
+    for limit in (-1, 1):
+        axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1, label="limits" if limit > 0 else None)
+    axes.axhline(0, color="0.5", linewidth=0.8)
+    axes.set_xticks(range(len(data["runs"])))
+    axes.set_xticklabels([name.replace("_sample_", " sample ") for name, _ in data["runs"]], rotation=30, ha="right")
+    axes.set_xlim(-0.6, len(data["runs"]) - 0.4)
+    axes.set_ylim(-1.3, 1.3)
+    axes.set_title("Ramp bench, one coarse step less 64 fine steps, corners and mismatch samples")
+    axes.set_ylabel("Coarse-step error (LSB of the mean fine step)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="best", fontsize=9)
+    finish(plt, figure, data["caption"], path)
+
+
+def draw_margin(data, path):
+    plt, figure, (margin_axes, unity_axes) = new_figure(2, 1, sharex=True)
+    labels = [label for label, _, _ in data["curves"][0][1]]
+    for corner, rows in data["curves"]:
+        places = range(len(rows))
+        margin_axes.plot(places, [margin for _, margin, _ in rows], marker="o", color=color(corner), label=corner)
+        unity_axes.plot(places, [unity / 1e6 for _, _, unity in rows], marker="o", color=color(corner), label=corner)
+    margin_axes.set_title("Integrator loop opened at the OTA output, double injection")
+    margin_axes.set_ylabel("Phase margin (deg)")
+    unity_axes.set_ylabel("Unity-gain frequency (MHz)")
+    unity_axes.set_xticks(range(len(labels)))
+    unity_axes.set_xticklabels([label.replace(", ", "\n") for label in labels])
+    for axes in (margin_axes, unity_axes):
+        axes.grid(True, alpha=0.3)
+        axes.legend(loc="best", fontsize=9)
+    finish(plt, figure, data["caption"], path)
+
+
+def draw_droop(data, path):
+    plt, figure, axes = new_figure(1, 1)
+    line = sorted((temperature, abs(droop)) for _, temperature, (_, _, droop) in data["model"])
+    temperatures = [temperature for temperature, _ in line]
+    magnitudes = [magnitude for _, magnitude in line]
+    axes.plot(temperatures, magnitudes, color="0.6", linewidth=1, zorder=1)
+    for corner, temperature, (level, ramp, droop) in data["model"]:
+        axes.plot(temperature, abs(droop), marker="o", markersize=8, linestyle="none", color=color(corner),
+                  label=f"{corner}, model leakage", zorder=2)
+        axes.annotate(f"{droop:+.3g} LSB\nhold {level:.1f} V, RAMP {ramp:.1f} V", (temperature, abs(droop)),
+                      textcoords="offset points", xytext=(10, -4), fontsize=8)
+    for corner, temperature, printed in data["bench"]:
+        temperatures.append(temperature)
+        for name, marker, case in DROOP_BENCH_MARKERS:
+            axes.plot(temperature, abs(printed[name]), marker=marker, markersize=10, linestyle="none", color="black",
+                      label=f"droop bench {corner}, {case}, 4.1 ms", zorder=3)
+            axes.annotate(f"{printed[name]:+.3g} LSB", (temperature, abs(printed[name])), textcoords="offset points",
+                          xytext=(-10, -4), ha="right", fontsize=8)
+            magnitudes.append(abs(printed[name]))
+    if all(magnitude > 0 for magnitude in magnitudes):
+        axes.set_yscale("log")
+    axes.set_xlim(min(temperatures) - 15, max(temperatures) + 45)
+    axes.set_title("Hold droop over one precise pass (4096 periods of 1 us), worst level in 0.3 to 2.7 V")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("|Droop| (LSB of 586 uV)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="upper left", fontsize=9)
+    finish(plt, figure, data["caption"], path)
+
+
 PLOTS = (
     ("plot_model_inl.png", inl_data, draw_inl),
     ("plot_fastpass.png", fastpass_data, draw_fastpass),
     ("plot_ota_gain.png", ota_data, draw_ota),
     ("plot_hold.png", hold_data, draw_hold),
+    ("plot_coarse_step.png", coarse_data, draw_coarse),
+    ("plot_phase_margin.png", margin_data, draw_margin),
+    ("plot_hold_droop.png", droop_data, draw_droop),
 )
 
 
