@@ -375,6 +375,26 @@ def hold_data(run):
             "figures": figures}
 
 
+def dnl_data(run):
+    curves, left_out, views = [], [], {}
+    for corner in corners(run, "ramp"):
+        if SAMPLE.search(corner):
+            continue
+        folder = bench_folder(run, "ramp", corner)
+        reason = unusable(folder, ("levels.txt",), "run.log")
+        if reason:
+            left_out.append((corner, reason))
+            continue
+        _, windows = ramp_post.dnl_windows(read_table(os.path.join(folder, "levels.txt"), ramp_post.PERIODS))
+        curves.append((corner, windows))
+        views.setdefault(core_view(folder), []).append(corner)
+    require(curves, run, "a finished ramp bench run at a corner")
+    parts = [("", "ramp", names, view) for view, names in views.items()]
+    figures = [(f"{corner} dnl_{window}_lsb", max(abs(error) for error in errors))
+               for corner, windows in curves for window, errors in windows.items()]
+    return {"curves": curves, "caption": caption(run, parts, left_out), "figures": figures}
+
+
 def coarse_data(run):
     runs, left_out, views = [], [], {}
     for name in sorted(corners(run, "ramp"), key=run_order):
@@ -544,6 +564,21 @@ COARSE_MARKERS = (("bottom", "v", -0.12), ("top", "^", 0.12))
 DROOP_BENCH_MARKERS = (("low_4ms_lsb", "x", "hold 0.3 V, RAMP 2.7 V"), ("high_4ms_lsb", "+", "hold 2.7 V, RAMP 0.3 V"))
 
 
+def draw_dnl(data, path):
+    plt, figure, panels = new_figure(1, len(ramp_post.DNL_WINDOWS), sharey=True)
+    for axes, window in zip(panels, ramp_post.DNL_WINDOWS):
+        for corner, windows in data["curves"]:
+            errors = windows[window]
+            axes.plot(range(1, len(errors) + 1), errors, marker=".", color=color(corner), label=corner)
+        axes.axhline(0, color="0.5", linewidth=0.8)
+        axes.set_title(f"{window.capitalize()} window")
+        axes.set_xlabel("Fine step in the window")
+        axes.grid(True, alpha=0.3)
+    panels[0].set_ylabel("DNL (LSB of the mean fine step)")
+    panels[0].legend(loc="best", fontsize=9)
+    finish(plt, figure, data["caption"], path)
+
+
 def draw_coarse(data, path):
     plt, figure, axes = new_figure(1, 1)
     for index, (name, errors) in enumerate(data["runs"]):
@@ -622,6 +657,7 @@ PLOTS = (
     ("plot_fastpass.png", fastpass_data, draw_fastpass),
     ("plot_ota_gain.png", ota_data, draw_ota),
     ("plot_hold.png", hold_data, draw_hold),
+    ("plot_ramp_dnl.png", dnl_data, draw_dnl),
     ("plot_coarse_step.png", coarse_data, draw_coarse),
     ("plot_phase_margin.png", margin_data, draw_margin),
     ("plot_hold_droop.png", droop_data, draw_droop),

@@ -35,17 +35,23 @@ def fine_steps(levels, periods):
     return [levels[k] - levels[k - 1] for k in periods]
 
 
-def figures(levels):
-    """[(name, value)]: worst |DNL| of the three windows, then the bottom and top coarse errors."""
+def dnl_windows(levels):
+    """(mean fine step in volts, {window: [DNL in LSB of each of its fine steps]})."""
     windows = {name: fine_steps(levels, periods) for name, periods in DNL_WINDOWS.items()}
     steps = [step for window in windows.values() for step in window]
     mean = sum(steps) / len(steps)
     if mean <= 0:
         raise LevelError(f"the mean fine step is {mean:.3g} V: RAMP does not rise")
-    dnl = max(abs(step / mean - 1) for step in steps)
+    return mean, {name: [step / mean - 1 for step in window] for name, window in windows.items()}
 
-    result = [("dnl_lsb", dnl)]
-    result += [(f"dnl_{name}_lsb", max(abs(step / mean - 1) for step in window)) for name, window in windows.items()]
+
+def figures(levels):
+    """[(name, value)]: worst |DNL| of the three windows, then the bottom and top coarse errors."""
+    mean, dnl = dnl_windows(levels)
+    windows = {name: fine_steps(levels, periods) for name, periods in DNL_WINDOWS.items()}
+
+    result = [("dnl_lsb", max(abs(error) for errors in dnl.values() for error in errors))]
+    result += [(f"dnl_{name}_lsb", max(abs(error) for error in errors)) for name, errors in dnl.items()]
     result += [("mean_step_uv", mean * 1e6)]
     for name, period in COARSE_STEPS.items():
         window = windows[name]

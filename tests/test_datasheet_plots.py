@@ -602,6 +602,32 @@ class CoarseDataTest(RunTest):
             dp.coarse_data(self.run)
 
 
+class DnlDataTest(RunTest):
+
+    def test_corners_only_and_stopped_left_out(self):
+        folder = ramp_run(self.run, "tt")
+        levels = ramp_levels()
+        levels.update({period: level + (0.4 * LSB if period >= 80 else 0) for period, level in levels.items()})
+        write_table(os.path.join(folder, "levels.txt"), levels)
+        ramp_run(self.run, "fast_hot")
+        ramp_run(self.run, "slow_cold", stopped=True)
+        ramp_run(self.run, "tt_sample_3")
+
+        data = dp.dnl_data(self.run)
+        self.assertEqual([corner for corner, _ in data["curves"]], ["tt", "fast_hot"])
+        self.assertEqual(data["caption"], f"Run {self.run}: bench ramp at tt, fast_hot, extracted core; "
+                                          "left out slow_cold (ngspice stopped)")
+        figures = dict(data["figures"])
+        self.assertAlmostEqual(figures["tt dnl_middle_lsb"], 1.4 / (1 + 0.4 / 96) - 1, places=5)
+        self.assertLess(figures["tt dnl_bottom_lsb"], 0.005)
+        self.assertAlmostEqual(figures["fast_hot dnl_top_lsb"], 0, places=5)
+
+    def test_only_samples_fail(self):
+        ramp_run(self.run, "tt_sample_1")
+        with self.assertRaises(LevelError):
+            dp.dnl_data(self.run)
+
+
 class LoopDataTest(RunTest):
 
     def test_stopped_or_missing_corner_is_left_out(self):

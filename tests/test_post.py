@@ -73,6 +73,16 @@ class RampTest(unittest.TestCase):
             self.assertAlmostEqual(figures["dnl_lsb"][0], expected, places=9)
             self.assertGreater(figures["dnl_lsb"][0], 0.35 if max(first, second) == 0.4 else 0)
 
+    def test_signed_dnl_lands_in_its_window(self):
+        # one step 0.5 LSB wide in the middle window, one 0.3 LSB narrow at the top
+        levels = shift_from(shift_from(ideal_ramp(), 70, 0.5 * LSB), 150, -0.3 * LSB)
+        mean, dnl = ramp_post.dnl_windows(levels)
+        self.assertAlmostEqual(mean, LSB * (1 + 0.2 / 96), places=12)
+        self.assertEqual([len(errors) for errors in dnl.values()], [32, 32, 32])
+        self.assertAlmostEqual(dnl["middle"][70 - 66], 1.5 / (1 + 0.2 / 96) - 1, places=9)
+        self.assertAlmostEqual(dnl["top"][150 - 129], 0.7 / (1 + 0.2 / 96) - 1, places=9)
+        self.assertLess(max(abs(error) for error in dnl["bottom"]), 0.003)
+
     def test_coarse_error_sign_and_place(self):
         # The bottom coarse step 0.7 LSB short, the top one 0.5 LSB long
         levels = shift_from(ideal_ramp(), 35, -0.7 * LSB)
