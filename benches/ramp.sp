@@ -7,6 +7,9 @@
 * a largest step of 2 ns, and breakpoints near the clock edges. With 20 ns the
 * fast pass at tt stopped where ph1e rose, with 5 ns one mismatch sample of
 * this deck stopped at the same place (failure log, sections 19 and 20).
+* A second breakpoint source holds the step near 0.1 ns through each clock
+* edge and near 0.2 ns where ph1e rises at tt, where the ramp's stops fell
+* (failure log, section 33).
 
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
@@ -59,6 +62,27 @@ cw_demux RAMP 0 100f
 
 * time-step control
 xbp    0 step_breakpoints t0=2u
+xbpf   0 step_breakpoints_fine t0=2u
+
+* corners every 0.1 ns over each clock edge and every 0.5 ns from 90 to 150 ns
+* after each rising edge
+.subckt step_breakpoints_fine VSS t0=0
+vfine  BF VSS pwl(0n 0 0.1n 1 0.2n 0 0.3n 1 0.4n 0 0.5n 1 0.6n 0 0.7n 1 0.8n 0 0.9n 1 1n 0 
++ 1.1n 1 1.2n 0 90n 1 90.5n 0 91n 1 91.5n 0 92n 1 92.5n 0 93n 1 93.5n 0 94n 1 94.5n 0 95n 1 
++ 95.5n 0 96n 1 96.5n 0 97n 1 97.5n 0 98n 1 98.5n 0 99n 1 99.5n 0 100n 1 100.5n 0 101n 1 
++ 101.5n 0 102n 1 102.5n 0 103n 1 103.5n 0 104n 1 104.5n 0 105n 1 105.5n 0 106n 1 106.5n 0 
++ 107n 1 107.5n 0 108n 1 108.5n 0 109n 1 109.5n 0 110n 1 110.5n 0 111n 1 111.5n 0 112n 1 
++ 112.5n 0 113n 1 113.5n 0 114n 1 114.5n 0 115n 1 115.5n 0 116n 1 116.5n 0 117n 1 117.5n 0 
++ 118n 1 118.5n 0 119n 1 119.5n 0 120n 1 120.5n 0 121n 1 121.5n 0 122n 1 122.5n 0 123n 1 
++ 123.5n 0 124n 1 124.5n 0 125n 1 125.5n 0 126n 1 126.5n 0 127n 1 127.5n 0 128n 1 128.5n 0 
++ 129n 1 129.5n 0 130n 1 130.5n 0 131n 1 131.5n 0 132n 1 132.5n 0 133n 1 133.5n 0 134n 1 
++ 134.5n 0 135n 1 135.5n 0 136n 1 136.5n 0 137n 1 137.5n 0 138n 1 138.5n 0 139n 1 139.5n 0 
++ 140n 1 140.5n 0 141n 1 141.5n 0 142n 1 142.5n 0 143n 1 143.5n 0 144n 1 144.5n 0 145n 1 
++ 145.5n 0 146n 1 146.5n 0 147n 1 147.5n 0 148n 1 148.5n 0 149n 1 149.5n 0 150n 1 500n 0 
++ 500.1n 1 500.2n 0 500.3n 1 500.4n 0 500.5n 1 500.6n 0 500.7n 1 500.8n 0 500.9n 1 501n 0 
++ 501.1n 1 501.2n 0 1000n 0) r=0 td={t0}
+rfine  BF VSS 1meg
+.ends step_breakpoints_fine
 
 .control
 set num_threads=1

@@ -424,6 +424,32 @@ hold deck, a gate closed on a hold at each level and opened again.
 
 .. image:: plot_hold.png
 
+The ramp bench's fine steps, in the three 32-step windows, stay within
+0.021 LSB of their mean at every corner. The largest is the first fine
+step after the coarse steps at slow_cold.
+
+.. image:: plot_ramp_dnl.png
+
+The coarse-step error of each corner and mismatch sample of the ramp bench
+lies between -0.76 and -0.12 LSB. Samples 5 and 6 are missing because
+ngspice stopped their runs (section 4).
+
+.. image:: plot_coarse_step.png
+
+The OTA loop keeps at least 74.8 degrees of phase margin in each of its
+six configurations, lowest with the coarse gear switched in and the hold
+gate open, at slow_cold.
+
+.. image:: plot_phase_margin.png
+
+The droop of a hold at 0.3 V over one precise pass, with RAMP at 2.7 V,
+rises from 0.007 LSB at -40 C to 0.09 LSB at 27 C and 24.7 LSB at 125 C.
+It is drawn from the leakage that the model bench measures at each
+corner's temperature, with the droop bench's own figures at fast_hot
+beside it.
+
+.. image:: plot_hold_droop.png
+
 6. Real-number model
 ====================
 

@@ -497,3 +497,32 @@ the level bows the ramp by about G dV T / (8 C_int), so 4 LSB needs some
 gives. The class-AB OTA holds its gain against each single slip of a size
 or a device kind that still lets it cover the range, so the model fault
 stays pending.
+
+33. Ramp stops where ph1e rises, and at a clock edge
+====================================================
+
+The ramp of mismatch sample 5 was run again by hand with gear and the 2 ns
+step, every node saved from 137.0 us, and it stopped at 137.1246 us as in
+CI, 124.5 ns after the rising clock edge. In the last 3 ns the steps were
+0.08 to 0.7 ns. The RC node D1_B of tresa_phase fell from 0.66 to 0.59 V
+through the threshold of the inverter after it, whose output P2LOWD rose
+from 0.05 to 0.51 V, and the input stage of the AND gate that makes PH1E
+was half switched, exactly as in the fast pass at slow_cold (section 22).
+The stop of sample 4 with a 1.8 ns step (4.0004 us, section 30) was read
+the same way: the step had doubled from 13 to 208 ps along the linear
+1 ns clock edge, and the attempt after it carried the clock buffer's input
+across its threshold in one step.
+
+So both kinds of stop are a step that grows across a slow edge into a
+standard cell. A second breakpoint source in the ramp deck puts a corner
+every 0.1 ns over each clock edge and every 0.5 ns from 90 to 150 ns after
+each rising edge, where ph1e rises at tt, so that the step stays near 0.1
+and 0.2 ns there. The fast pass deck keeps its own step control, with
+which all six of its runs finished in CI.
+
+With it, all thirteen ramps of CI (tt, slow_cold, fast_hot and the ten
+mismatch samples) finished in hand runs of the signoff decks, at 8.3 to
+9.1 s of CPU a period with eight runs sharing the machine, against 7.3 to
+8.1 s before. The coarse errors moved by at most 0.01 LSB against the CI
+run of commit 7e11cf2 (-0.272 against -0.263 LSB at tt, -0.490 against
+-0.489 LSB at fast_hot), and the largest DNL stayed at 0.021 LSB.
