@@ -149,7 +149,7 @@ sequencer's Icarus test and from seq_bench.
 4. Electrical characteristics
 =============================
 
-Every figure below comes from the CI run of commit 7e11cf2 (``.ci/run`` on a
+Every figure below comes from the CI run of commit 0a1ee96 (``.ci/run`` on a
 clean clone, ``signoff run signoff/tresa.toml``), unless its line names
 another run. The view is the extracted core: tresa_core from its layout,
 extracted with capacitance only, and every other block as schematic with
@@ -216,21 +216,21 @@ worst figure of each corner and the margin of the worst corner.
      -
      -
      - 0.50 LSB
-     - 8 of 10 samples finish (section 10)
+     -
    * - Coarse step less 64 fine steps, bottom and top
      - 1 LSB
-     - -0.268 LSB
-     - -0.132 LSB
-     - -0.489 LSB
+     - -0.277 LSB
+     - -0.133 LSB
+     - -0.490 LSB
      - 0.51 LSB
      -
    * - Coarse step, ten mismatch samples at tt
      - 1 LSB
-     - -0.764 LSB
+     - -0.774 LSB
      -
      -
-     - 0.24 LSB
-     - 8 of 10 samples finish (section 10)
+     - 0.23 LSB
+     -
    * - Hold droop over 600 us, hold at 0.3 V, RAMP at 2.7 V
      - 4 LSB
      -
@@ -398,7 +398,7 @@ runs droop only at fast_hot and ls_delay holds no row.
 =================
 
 The curves below are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.py``)
-from the run folders of the CI run of commit 7e11cf2. Each names its bench
+from the run folders of the CI run of commit 0a1ee96. Each names its bench
 and view in its caption.
 
 The model's 4096-step fine ramp bows by at most 0.36 LSB from its end-point
@@ -431,8 +431,7 @@ step after the coarse steps at slow_cold.
 .. image:: plot_ramp_dnl.png
 
 The coarse-step error of each corner and mismatch sample of the ramp bench
-lies between -0.76 and -0.12 LSB. Samples 5 and 6 are missing because
-ngspice stopped their runs (section 4).
+lies between -0.77 and -0.12 LSB.
 
 .. image:: plot_coarse_step.png
 
@@ -466,7 +465,7 @@ opened gate adds the pedestal of the hold deck, and an open hold leaks
 with the current of the leakage deck at its level.
 
 The table below lists the block figures that set the model at each
-corner, from the model bench of the CI run of commit 7e11cf2.
+corner, from the model bench of the CI run of commit 0a1ee96.
 
 .. list-table::
    :header-rows: 1
@@ -536,7 +535,7 @@ from the model bench of a sign-off run (now that of the CI run of commit
 The sequencer (``rtl/tresa_seq.sv``) is the IP's only logic. It is clocked
 on the falling edge of CLK, and its outputs are latched in ph1 by
 tresa_phase and tresa_demux. RST_N clears it at once and is released
-through one register. The results below come from seq_flow in the CI run of commit 7e11cf2,
+through one register. The results below come from seq_flow in the CI run of commit 0a1ee96,
 which runs the kit's stock OpenROAD flow with sg13g2_stdcell.
 
 .. list-table::
@@ -570,7 +569,7 @@ The integrator core, tresa_core, is drawn by ``layout/tresa_core.tcl`` in
 Magic: the unit capacitors in common centroid with the fine unit at the
 centre, the coarse units around it and a ring of dummies, the two switch
 sets beside the array, C_int beside it and the OTA beside C_int. The
-figure below shows it. In the CI run of commit 7e11cf2 (``signoff run
+figure below shows it. In the CI run of commit 0a1ee96 (``signoff run
 signoff/tresa_core.toml``, SIGNOFF PASS) it has no DRC error, matches its
 schematic in LVS, and has a bounding box of 25262 um2 against the 60000
 um2 that its configuration allows. Its one row there, the coarse step on
@@ -597,7 +596,7 @@ each fault does and what catches it.
      - Result
    * - Hold PMOS typed 8 um wide in place of 0.8 um
      - hold_droop_low
-     - Caught in the CI run of commit 7e11cf2: 35.5 LSB at fast_hot
+     - Caught in the CI run of commit 0a1ee96: 35.5 LSB at fast_hot
        against 3.62 LSB clean
    * - Gear rule of the sequencer typed ">" in place of ">="
      - seq_bench_failures
@@ -616,7 +615,7 @@ each fault does and what catches it.
    * - A slip that moves model_inl past 4 LSB
      - model_inl
      - Not built: no single slip found reaches 4 LSB (failure log,
-       section 23)
+       sections 23 and 32)
 
 10. Limitations
 ===============
@@ -624,14 +623,13 @@ each fault does and what catches it.
 The following are known limits of this release of the IP and of its
 verification.
 
-- Two of the ten mismatch samples of the ramp bench (samples 5 and 6) stop
-  in ngspice with a time step too small, at 137.1 and 139.1 us, so the rows
-  fine_dnl_mismatch and coarse_step_mismatch are judged on eight samples
-  and stay open. Run by hand with a 1.8 ns largest step, both finish with a
-  DNL of 0.0019 LSB and coarse errors of -0.66 and -0.48 LSB, but the same
-  step stops sample 4. The stops are a limit of the simulator with the
-  kit's compiled models, not of the circuit (failure log, sections 13, 22
-  and 30).
+- ngspice stops a long run of this circuit with a time step too small
+  wherever one step carries a slow edge across the threshold of a
+  standard cell, because the kit's compiled models do not recover from one
+  failed Newton attempt. Each long deck states the step control with which
+  its runs of CI were counted to finish. A change of the circuit or of a
+  deck can bring a stop back, so each change must be counted again
+  (failure log, sections 13, 22, 30 and 33).
 - The fine step is 4 to 7% larger than 586 uV on the extracted core, so a
   code maps to a level above its nominal one, up to about 2.83 V at code
   4095 at tt. Errors are specified against the end-point line and do not

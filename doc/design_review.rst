@@ -208,9 +208,10 @@ the schematic unless they say extracted.
        after each rising edge and 64 ns after each falling one, every 2 ns,
        in steps, ramp and fastpass. The ramp takes a largest step of 2 ns
        and the fast pass 1.8 ns, each chosen by counted finishes (failure
-       log, section 30). 14 of the 16 long runs of CI finish, and the model
-       bench's three fast passes too. Two ramp mismatch samples still stop
-       (failure log, section 21), so their rows are pending as tool rows.
+       log, section 30). The ramp adds breakpoints every 0.1 ns over each
+       clock edge and every 0.5 ns where ph1e rises at tt, where its stops
+       fell (failure log, section 33). All 16 long runs of CI finish, and
+       the model bench's three fast passes too.
      - Each long run of CI, recorded in the run record as finished or not.
    * - rh-spread
      - rhigh spreads too far for R_h across corners.
@@ -226,8 +227,10 @@ the schematic unless they say extracted.
        doubled the CPU of the extracted steps deck, so the benches simulate
        equal parallel devices merged with a multiplier (0.0005 LSB of
        difference on the steps deck). The extracted ramp at slow_cold costs
-       7.3 s a period, and the CI set about 6 h of CPU, about 50 minutes on
-       8 cores.
+       9.0 s a period with eight runs sharing the machine. The long runs of
+       CI take 8.5 h of CPU, and CI took 5372 s on 8 cores, set by the model
+       bench's fast passes that start after the ramps (run record,
+       section 4).
      - Run record; .ci/run prints its wall time.
    * - model-fault-cost
      - The model bench holds a transistor fast pass, so a fault on a model
@@ -235,8 +238,10 @@ the schematic unless they say extracted.
      - minor
      - Aim the model fault at model_inl.
      - The model fault is not built yet: no single slip found moves
-       model_inl past 4 LSB (failure log, section 23). ``.ci/run`` prints
-       its wall time.
+       model_inl past 4 LSB (failure log, sections 23 and 32). The model
+       bench ran for 36 minutes a corner in CI, so such a fault would take
+       CI from about 90 to about 126 minutes. ``.ci/run`` prints its wall
+       time.
    * - method-sensitivity
      - Trap and gear gave coarse errors 0.055 LSB apart on one deck.
      - minor

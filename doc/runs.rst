@@ -144,10 +144,12 @@ The ramp and fastpass decks run 161 and 118 clock periods, and the model
 bench runs the fastpass deck once more at each corner. Their step control
 is gear at reltol 1e-4 with the shared breakpoint source of
 ``benches/breakpoints.spice`` and a largest step of 2 ns for the ramp and
-1.8 ns for the fast pass, each chosen by the runs that finish with it
-(failure log, sections 19, 20, 21 and 30). The table gives every long run
-of one ``.ci/run`` on a clean clone of commit 7e11cf2 (empty HOME,
-CI=true, 4897 s of wall time on 8 cores). Every run is on the extracted
+1.8 ns for the fast pass. The ramp adds a second breakpoint source, a
+corner every 0.1 ns over each clock edge and every 0.5 ns from 90 to 150 ns
+after each rising edge. Each was chosen by the runs that finish with it
+(failure log, sections 19, 20, 21, 30, 31 and 33). The table gives every
+long run of one ``.ci/run`` on a clean clone of commit 0a1ee96 (empty HOME,
+CI=true, 5372 s of wall time on 8 cores). Every run is on the extracted
 core. The time per period is ngspice's transient analysis time over the
 simulated periods, with every core busy for most of the run.
 
@@ -161,68 +163,67 @@ simulated periods, with every core busy for most of the run.
      - Figures
    * - ramp, tt
      - yes
-     - 7.7 s
+     - 8.7 s
      - 0.289 to 0.312 V
-     - DNL 0.0016 LSB, coarse errors -0.263 and -0.268 LSB
+     - DNL 0.0016 LSB, coarse errors -0.272 and -0.277 LSB
    * - ramp, slow_cold
      - yes
-     - 7.8 s
+     - 9.0 s
      - 0.289 to 0.310 V
-     - DNL 0.021 LSB, coarse errors -0.116 and -0.132 LSB
+     - DNL 0.021 LSB, coarse errors -0.116 and -0.133 LSB
    * - ramp, fast_hot
      - yes
-     - 7.3 s
+     - 8.3 s
      - 0.287 to 0.314 V
-     - DNL 0.0005 LSB, coarse errors -0.489 and -0.489 LSB
-   * - ramp, samples 1 to 4 and 7 to 10
+     - DNL 0.0005 LSB, coarse errors -0.490 and -0.490 LSB
+   * - ramp, samples 1 to 10
      - yes
-     - 7.4 to 8.1 s
+     - 8.3 to 9.1 s
      - 0.289 to 0.313 V
-     - DNL at most 0.0019 LSB, coarse errors -0.76, -0.40, -0.60, -0.52,
-       -0.76, -0.63, -0.33 and -0.36 LSB (worst of each pair)
-   * - ramp, samples 5 and 6
-     - no: time step too small at VREF at 137.125 and 139.111 us
-     - 14.6 and 14.7 s (over the periods run)
-     - 0.289 to 0.313 V
-     -
+     - DNL at most 0.0019 LSB, coarse errors -0.77, -0.40, -0.61, -0.53,
+       -0.67, -0.49, -0.76, -0.64, -0.34 and -0.37 LSB (worst of each pair)
    * - fastpass, tt
      - yes
-     - 17.8 s
+     - 17.4 s
      - 0.289 to 0.312 V
      - worst error 0.374 LSB, 112.5 cycles, 168 uW, last gate open 1000.6 ns
        before the reset, SUM 0.065 to 1.79 V, lv top plates at most 0.44 V
    * - fastpass, slow_cold
      - yes
-     - 18.8 s
+     - 17.6 s
      - 0.290 to 0.310 V
      - worst error 0.431 LSB, 112.5 cycles, 109 uW, 1000.6 ns, SUM 0.092 to
        1.63 V, lv top plates at most 0.48 V
    * - fastpass, fast_hot
      - yes
-     - 18.0 s
+     - 17.0 s
      - 0.287 to 0.314 V
      - worst error 0.171 LSB, 112.5 cycles, 275 uW, 1000.6 ns, SUM 0.052 to
        1.78 V, lv top plates at most 0.43 V
    * - model bench's fast pass, three corners
      - yes
-     - 17.4 to 18.5 s
+     - 17.1 to 18.2 s
      - as fastpass
      - the same held levels as the fastpass bench, within the same deck
 
-So 14 of the 16 long runs of the rows finished, and the model bench's three
-fast passes too. The stopped ramp samples cost about twice as much a
-period as a finished ramp, because the step shrinks for many periods
-before the stop. The highest SUM
-of 1.79 V falls in the reset after code 4002, where the hv SUM switches
-carry it.
+So all 16 long runs of the rows finished, and the model bench's three fast
+passes too. The fast pass figures equal those of the CI run of commit
+7e11cf2, whose decks were the same, and the ramp's coarse errors moved by
+at most 0.01 LSB with its second breakpoint source. The highest SUM of
+1.79 V falls in the reset after code 4002, where the hv SUM switches carry
+it.
 
 The schedule sets the wall time more than the CPU does. signoff starts the
 runs in the order of the rows, eight at a time: the three fast passes, the
 short benches, the thirteen ramps, then droop and the model bench, whose
-fast passes start about 35 minutes in and end last. The long runs alone
-took 8.4 h of transient analysis (4.9 h for the ramps, 3.6 h for the six
-fast passes). The same set with the fast pass at 2 ns (commit 28b9cbc,
-whose slow_cold fast pass stopped at 6.0 us) took 4566 s.
+fast passes start about 45 minutes in and end last. The long runs alone
+took 8.5 h of transient analysis (5.0 h for the ramps, 3.4 h for the six
+fast passes). The CI run of commit 7e11cf2, with the ramp's single
+breakpoint source and two of its samples stopped early, took 4897 s.
+In this run the model bench ran from 45 to 81 minutes and the faults to
+82 minutes, so CI takes about 90 minutes on 8 cores, past the 60 minutes
+aimed at. The model bench's three fast passes, which the order of the rows
+starts only after the ramps, set that time.
 
 The fast pass from holds at 2.7 V (``make fastpass-high``, tt) finished with
 a worst error of 0.37 LSB, 111.5 cycles (before the reset synchroniser),
@@ -362,7 +363,7 @@ flip as a difference, and row switch_gap holds them at every corner.
 
 Each fault is a patch that signoff applies to a copy. The first three are
 ``[[fault]]`` entries, and their results come from the faults checks of the
-CI run of commit 7e11cf2.
+CI run of commit 0a1ee96.
 
 .. list-table::
    :header-rows: 1

@@ -30,11 +30,11 @@ clock and a 0.3 V reference.
 Every block is on transistors of the kit, and tresa_core is drawn, passes
 DRC and LVS, and is simulated from its extraction wherever a bench holds it.
 The table gives each row of the specification with its figure at the worst
-corner of the CI run of commit 7e11cf2 (`.ci/run` on a clean clone, run
+corner of the CI run of commit 0a1ee96 (`.ci/run` on a clean clone, run
 record section 4), its margin and its view: extracted means tresa_core from
-its layout with the other blocks as schematic. Rows that ngspice could not
-finish everywhere are pending with a reason that starts with "tool:" in
-`signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every corner.
+its layout with the other blocks as schematic. Every long run of that CI
+run finished, and every row is met. The datasheet (`doc/datasheet.rst`)
+gives every corner.
 
 | Row | Limit | Worst figure | Corner | Margin | View | Status |
 |---|---|---|---|---|---|---|
@@ -45,9 +45,9 @@ finish everywhere are pending with a reason that starts with "tool:" in
 | ota_phase_margin | 55 deg | 74.8 deg | slow_cold | 19.8 deg | schematic | met |
 | bias_startup | 20 us | 8.34 us | slow_cold | 11.7 us | schematic | met |
 | fine_dnl | 0.5 LSB | 0.021 LSB | slow_cold | 0.48 LSB | extracted | met |
-| fine_dnl_mismatch | 0.5 LSB | 0.0019 LSB in 8 of 10 samples | tt | 0.50 LSB | extracted | pending, tool: 2 samples stop |
-| coarse_step | 1 LSB | -0.489 LSB | fast_hot | 0.51 LSB | extracted | met |
-| coarse_step_mismatch | 1 LSB | -0.764 LSB in 8 of 10 samples | tt | 0.24 LSB | extracted | pending, tool: 2 samples stop |
+| fine_dnl_mismatch | 0.5 LSB | 0.0019 LSB | tt, 10 samples | 0.50 LSB | extracted | met |
+| coarse_step | 1 LSB | -0.490 LSB | fast_hot | 0.51 LSB | extracted | met |
+| coarse_step_mismatch | 1 LSB | -0.774 LSB | tt, 10 samples | 0.23 LSB | extracted | met |
 | hold_droop_low | 4 LSB | 3.62 LSB | fast_hot | 0.38 LSB | schematic | met |
 | hold_droop_high | 4 LSB | 0.48 LSB | fast_hot | 3.52 LSB | schematic | met |
 | model_match | 1 LSB | 0.702 LSB | fast_hot | 0.30 LSB | model against extracted | met |
@@ -82,7 +82,8 @@ PASS). The planted circuit fault (the hold PMOS typed ten times wide) fails
 hold_droop_low, the planted logic fault (the gear rule typed ">" for ">=")
 fails seq_bench_failures, and the planted layout fault (the fine unit's
 straps left off) fails LVS. The planted fault that must move a figure of
-the model is not built yet.
+the model is not built yet: no single slip found moves model_inl past its
+limit, and it is the one item of `signoff/pending`.
 
 ## 2. Pins
 
