@@ -607,8 +607,8 @@ each fault does and what catches it.
        unmatched
    * - R_h typed 4.2 um long in place of 42 um (``make fault-fastpass``)
      - fast_pass_error_tt
-     - Not shown: the patched copy's fast pass stopped at 8.0 us with the
-       earlier 2 ns step (run record, section 6)
+     - Not caught, a listed miss: 0.52 LSB against 0.37 LSB clean, while
+       SUM falls to -0.32 V, which no row bounds (run record, section 6)
    * - Miller capacitor typed 2 um wide in place of 20 um
      - ota_phase_margin
      - Not caught, a listed miss: the margin rises to 88 to 105 deg

@@ -383,20 +383,22 @@ CI run of commit 0a1ee96.
    * - R_h typed ten times short (``tests/faults/hold_resistor_unit_slip.patch``,
        ``make fault-fastpass``)
      - fast_pass_error_tt
-     - not shown: with the earlier 2 ns step, the fast pass of the patched
-       copy stopped with a time step too small at VREF at 8.001 us (failure
-       log, section 21); not run again with 1.8 ns
+     - not caught, a listed miss: with the 1.8 ns step the patched copy's
+       fast pass at tt finished with a worst error of 0.52 LSB against 0.37
+       LSB clean, but SUM fell to -0.32 V against 0.065 V clean, which no
+       row bounds (``make fault-fastpass`` after the CI run of commit
+       0a1ee96)
    * - Miller capacitor typed 2 um wide (``tests/faults/miller_cap_typed_short.patch``)
      - ota_phase_margin
      - not caught: 88 to 105 deg against 76 to 82 deg clean. A listed miss,
        not a [[fault]] (failure log, section 18)
 
 No fault yet moves a figure of the model past its limit (failure log,
-section 23).
+sections 23 and 32).
 
 7. Not run
 ==========
 
 The following were not run in this record: a ramp at reltol 1e-5 (the steps
-deck reruns itself at reltol 1e-5 in every run instead), the fast pass from
-holds at 2.7 V and the R_h fault with the 1.8 ns step.
+deck reruns itself at reltol 1e-5 in every run instead) and the fast pass
+from holds at 2.7 V with the 1.8 ns step.

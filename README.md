@@ -147,10 +147,11 @@ under `$PDK_ROOT` are those of the machine.
 tools are there, runs `make test` and prints its own wall time. Two longer
 runs are make targets whose results are kept in the run record:
 `make fastpass-high` (the fast pass from holds at 2.7 V) and
-`make fault-fastpass` (R_h typed ten times short, on a copy, which must make
-fast_pass_error_tt fail). The CI run took 4897 s on 8 cores (run record,
-section 4). Its long runs alone take 8.4 h of CPU, so on a machine of 2
-cores it could not finish within CI's two hours.
+`make fault-fastpass` (R_h typed ten times short, on a copy, which is meant
+to make fast_pass_error_tt fail, and is a listed miss: its worst error was
+0.52 LSB). The CI run took 5372 s on 8 cores (run record, section 4). Its
+long runs alone take 8.5 h of CPU, so on a machine of 2 cores it could not
+finish within CI's two hours.
 
 `make schematic-png` prints the schematics of tresa_ota, tresa_hold and
 tresa_phase to `doc/sch_tresa_ota.png`, `doc/sch_tresa_hold.png` and
