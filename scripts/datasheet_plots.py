@@ -251,28 +251,12 @@ def loop_configurations(deck):
     return labels
 
 
-def printed_series(text, name):
-    """Every value of the 'name = value' lines of an ngspice log, in order."""
-    values = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] == name and words[1] == "=":
-            try:
-                value = float(words[2])
-            except ValueError:
-                raise LevelError(f"{name}: not a number '{words[2]}'") from None
-            if not math.isfinite(value):
-                raise LevelError(f"{name}: not finite")
-            values.append(value)
-    return values
-
-
 def loop_margins(deck, log):
     """[(configuration, phase margin in degrees, unity-gain frequency in Hz)] of one ota_loop run."""
     labels = loop_configurations(deck)
     with open(log, errors="replace") as handle:
         text = handle.read()
-    margins, unity = printed_series(text, "pm_deg"), printed_series(text, "f_unity")
+    margins, unity = mf.printed_series(text, "pm_deg"), mf.printed_series(text, "f_unity")
     for name, values in (("pm_deg", margins), ("f_unity", unity)):
         if len(values) != len(labels):
             raise LevelError(f"{log}: {len(values)} {name} lines, the deck has {len(labels)} configurations")

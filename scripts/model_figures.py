@@ -64,20 +64,31 @@ def waves(rows):
     return times, [[row[index] for row in rows] for index in range(1, len(rows[0]))]
 
 
+def printed_series(text, name):
+    """Every value of the 'name = value' lines of an ngspice log, in order."""
+    values = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise LevelError(f"{name}: not a number '{words[2]}'") from None
+            if not math.isfinite(value):
+                raise LevelError(f"{name}: not finite")
+            values.append(value)
+    return values
+
+
 def printed_values(text, names):
     """{name: value} of 'name = value' lines of an ngspice log, each exactly once."""
     found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0] in names:
-            if words[0] in found:
-                raise LevelError(f"{words[0]} printed twice")
-            try:
-                found[words[0]] = float(words[2])
-            except ValueError:
-                raise LevelError(f"{words[0]}: not a number '{words[2]}'") from None
-            if not math.isfinite(found[words[0]]):
-                raise LevelError(f"{words[0]}: not finite")
+    for name in names:
+        values = printed_series(text, name)
+        if len(values) > 1:
+            raise LevelError(f"{name} printed twice")
+        if values:
+            found[name] = values[0]
     missing = [name for name in names if name not in found]
     if missing:
         raise LevelError(f"not printed: {', '.join(missing)}")
