@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import contextlib
-import importlib.util
 import io
 import os
 import shutil
@@ -28,7 +27,6 @@ CODES = (0, 644, 1930, 3213, 4002)
 EXTRACTED = "* The cells of bench model\n* tresa_core, extracted by the project\n* tresa_core\n" \
             ".subckt tresa_core VDDA VSS VREF IB SUM RAMP\n.ends\n"
 SCHEMATIC = "* The cells of bench model\n* tresa_core\n.subckt tresa_core VDDA VSS VREF IB SUM RAMP\n.ends\n"
-HAS_MATPLOTLIB = importlib.util.find_spec("matplotlib") is not None
 LOOP_DECK = os.path.join(HERE, "..", "benches", "ota_loop.sp")
 LOOP_LABELS = ["reset, hold gate closed", "reset, hold gate open", "fine, hold gate closed",
                "fine, hold gate open", "coarse, hold gate closed", "coarse, hold gate open"]
@@ -731,7 +729,6 @@ class MainTest(RunTest):
                    "sys.exit(1 if 'matplotlib' in sys.modules else 0)\n")
         self.assertEqual(subprocess.run([sys.executable, "-c", program]).returncode, 0)
 
-    @unittest.skipUnless(HAS_MATPLOTLIB, "matplotlib is needed only to draw")
     def test_draws_every_plot(self):
         full_run(self.run)
         ramp_run(self.run, "tt_sample_2", stopped=True)
