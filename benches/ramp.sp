@@ -3,18 +3,16 @@
 * ramp.sp    Integrator ramp sampled once a period
 * ---------------------------------------------------------------------------
 
-* Method and tolerances: gear and reltol 1e-4 from the configuration, trtol 7,
-* a largest step of 2 ns, and breakpoints near the clock edges. With 20 ns the
-* fast pass at tt stopped where ph1e rose, with 5 ns one mismatch sample of
-* this deck stopped at the same place (failure log, sections 19 and 20).
-* A second breakpoint source holds the step near 0.1 ns through each clock
-* edge and near 0.2 ns where ph1e rises at tt, where the ramp's stops fell
-* (failure log, section 33).
+* Method and tolerances: gear and reltol 1e-4 from the configuration, trtol 7
+* and a largest step of 4 ns. The step control of benches/ramp_steps.spice
+* holds the step near 0.1 ns through each clock edge, near 1 ns where the
+* phase generator and the transfer move and near 0.2 ns where ph1e rises,
+* where the long runs stopped (failure log, sections 19 to 22 and 33).
 
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
 .include $ROOT/netlist/tresa_drive.spice
-.include $ROOT/benches/breakpoints.spice
+.include $ROOT/benches/ramp_steps.spice
 
 * supplies and reference, ramped from 0 V so that the run starts with uic
 vdda   VDDA 0 pwl(0 0 100n {vdd})
@@ -26,14 +24,24 @@ rref   VREF_SRC VREF 1k
 vclk   CLK_SRC 0 pulse(0 {vdd_logic} 2u 1n 1n 499n 1u)
 rclk   CLK_SRC CLK 100
 
-* controls change 5 ns after the falling edge before their period
-* periods 0 and 1 reset, 2 to 34 fine, 35 to 65 coarse, 66 to 97 fine,
-* 98 to 128 coarse and 129 to 160 fine
+* Controls change 5 ns after the falling edge before their period.
+*   0, 1       reset
+*   2 - 34     fine, from code 0
+*   35         the bottom coarse step
+*   36, 37     preset to code 1953, no gear
+*   38         no gear
+*   39         coarse, to code 2017
+*   40 - 71    fine
+*   72, 73     preset to code 3905, no gear
+*   74         no gear
+*   75         coarse, to code 3969
+*   76         the top coarse step
+*   77 - 108   fine, to code 4065
 vrst   RST_SRC 0 pwl(0 {vdd_logic} 3.505u {vdd_logic} 3.507u 0)
-vfine  FINE_SRC 0 pwl(0 0 3.505u 0 3.507u {vdd_logic} 36.505u {vdd_logic} 36.507u 0 67.505u 0 67.507u {vdd_logic}
-+ 99.505u {vdd_logic} 99.507u 0 130.505u 0 130.507u {vdd_logic})
-vcoar  COARSE_SRC 0 pwl(0 0 36.505u 0 36.507u {vdd_logic} 67.505u {vdd_logic} 67.507u 0 99.505u 0 99.507u {vdd_logic}
-+ 130.505u {vdd_logic} 130.507u 0)
+vfine  FINE_SRC 0 pwl(0 0 3.505u 0 3.507u {vdd_logic} 36.505u {vdd_logic} 36.507u 0 41.505u 0 41.507u {vdd_logic}
++ 73.505u {vdd_logic} 73.507u 0 78.505u 0 78.507u {vdd_logic})
+vcoar  COARSE_SRC 0 pwl(0 0 36.505u 0 36.507u {vdd_logic} 37.505u {vdd_logic} 37.507u 0 40.505u 0 40.507u {vdd_logic}
++ 41.505u {vdd_logic} 41.507u 0 76.505u 0 76.507u {vdd_logic} 78.505u {vdd_logic} 78.507u 0)
 rrst   RST_SRC    RST    100
 rfine  FINE_SRC   FINE   100
 rcoar  COARSE_SRC COARSE 100
@@ -60,40 +68,118 @@ xhold6 RAMP VOUT6 0 VDDA VDDA 0 tresa_hold
 xhold7 RAMP VOUT7 0 VDDA VDDA 0 tresa_hold
 cw_demux RAMP 0 100f
 
-* time-step control
-xbp    0 step_breakpoints t0=2u
-xbpf   0 step_breakpoints_fine t0=2u
+* Preset of C_int. The control section sets this source only while no gear
+* is selected (periods 36, 37, 72 and 73), and it is an exact zero with no
+* conductance in every other period, so no step that a row measures sees it.
+* It draws charge from SUM as a step would. RAMP and the holds follow at
+* about 1 V/us, far slower than RAMP moves at the start of a coarse step, and
+* SUM stays within 60 mV of VREF, where a coarse step takes it 190 mV below.
+* Each preset is the same run's coarse step 29 times over: from the
+* level after the bottom coarse step (code 97) with that step, and from the
+* level after the middle window (code 2049) with the coarse step before it.
+* A first current of 1.15 us is set from the drawn C_int, the C_int that it
+* shows sets a second current of 120 ns for the rest, and a whole period
+* without gear or preset follows before the next coarse step.
+ipreset SUM 0 dc 0
 
-* corners every 0.1 ns over each clock edge and every 0.5 ns from 90 to 150 ns
-* after each rising edge
-.subckt step_breakpoints_fine VSS t0=0
-vfine  BF VSS pwl(0n 0 0.1n 1 0.2n 0 0.3n 1 0.4n 0 0.5n 1 0.6n 0 0.7n 1 0.8n 0 0.9n 1 1n 0 
-+ 1.1n 1 1.2n 0 90n 1 90.5n 0 91n 1 91.5n 0 92n 1 92.5n 0 93n 1 93.5n 0 94n 1 94.5n 0 95n 1 
-+ 95.5n 0 96n 1 96.5n 0 97n 1 97.5n 0 98n 1 98.5n 0 99n 1 99.5n 0 100n 1 100.5n 0 101n 1 
-+ 101.5n 0 102n 1 102.5n 0 103n 1 103.5n 0 104n 1 104.5n 0 105n 1 105.5n 0 106n 1 106.5n 0 
-+ 107n 1 107.5n 0 108n 1 108.5n 0 109n 1 109.5n 0 110n 1 110.5n 0 111n 1 111.5n 0 112n 1 
-+ 112.5n 0 113n 1 113.5n 0 114n 1 114.5n 0 115n 1 115.5n 0 116n 1 116.5n 0 117n 1 117.5n 0 
-+ 118n 1 118.5n 0 119n 1 119.5n 0 120n 1 120.5n 0 121n 1 121.5n 0 122n 1 122.5n 0 123n 1 
-+ 123.5n 0 124n 1 124.5n 0 125n 1 125.5n 0 126n 1 126.5n 0 127n 1 127.5n 0 128n 1 128.5n 0 
-+ 129n 1 129.5n 0 130n 1 130.5n 0 131n 1 131.5n 0 132n 1 132.5n 0 133n 1 133.5n 0 134n 1 
-+ 134.5n 0 135n 1 135.5n 0 136n 1 136.5n 0 137n 1 137.5n 0 138n 1 138.5n 0 139n 1 139.5n 0 
-+ 140n 1 140.5n 0 141n 1 141.5n 0 142n 1 142.5n 0 143n 1 143.5n 0 144n 1 144.5n 0 145n 1 
-+ 145.5n 0 146n 1 146.5n 0 147n 1 147.5n 0 148n 1 148.5n 0 149n 1 149.5n 0 150n 1 500n 0 
-+ 500.1n 1 500.2n 0 500.3n 1 500.4n 0 500.5n 1 500.6n 0 500.7n 1 500.8n 0 500.9n 1 501n 0 
-+ 501.1n 1 501.2n 0 1000n 0) r=0 td={t0}
-rfine  BF VSS 1meg
-.ends step_breakpoints_fine
+* time-step control
+xedges 0 step_edges t0=2u
+xgov   xdrive.xphase.d1_b VDDL 0 step_governor t0=2u
+
+* corners every 0.1 ns over each 2 ns edge of the controls, which enter the
+* latches of the phase generator
+vctl   BC 0 pwl(0.0n 0 3505.0n 0 3505.1n 1 3505.2n 0 3505.3n 1 3505.4n 0 3505.5n 1 3505.6n 0
++ 3505.7n 1 3505.8n 0 3505.9n 1 3506.0n 0 3506.1n 1 3506.2n 0 3506.3n 1 3506.4n 0 3506.5n 1
++ 3506.6n 0 3506.7n 1 3506.8n 0 3506.9n 1 3507.0n 0 3507.1n 1 3507.2n 0 36505.0n 0 36505.1n 1
++ 36505.2n 0 36505.3n 1 36505.4n 0 36505.5n 1 36505.6n 0 36505.7n 1 36505.8n 0 36505.9n 1
++ 36506.0n 0 36506.1n 1 36506.2n 0 36506.3n 1 36506.4n 0 36506.5n 1 36506.6n 0 36506.7n 1
++ 36506.8n 0 36506.9n 1 36507.0n 0 36507.1n 1 36507.2n 0 37505.0n 0 37505.1n 1 37505.2n 0
++ 37505.3n 1 37505.4n 0 37505.5n 1 37505.6n 0 37505.7n 1 37505.8n 0 37505.9n 1 37506.0n 0
++ 37506.1n 1 37506.2n 0 37506.3n 1 37506.4n 0 37506.5n 1 37506.6n 0 37506.7n 1 37506.8n 0
++ 37506.9n 1 37507.0n 0 37507.1n 1 37507.2n 0 40505.0n 0 40505.1n 1 40505.2n 0 40505.3n 1
++ 40505.4n 0 40505.5n 1 40505.6n 0 40505.7n 1 40505.8n 0 40505.9n 1 40506.0n 0 40506.1n 1
++ 40506.2n 0 40506.3n 1 40506.4n 0 40506.5n 1 40506.6n 0 40506.7n 1 40506.8n 0 40506.9n 1
++ 40507.0n 0 40507.1n 1 40507.2n 0 41505.0n 0 41505.1n 1 41505.2n 0 41505.3n 1 41505.4n 0
++ 41505.5n 1 41505.6n 0 41505.7n 1 41505.8n 0 41505.9n 1 41506.0n 0 41506.1n 1 41506.2n 0
++ 41506.3n 1 41506.4n 0 41506.5n 1 41506.6n 0 41506.7n 1 41506.8n 0 41506.9n 1 41507.0n 0
++ 41507.1n 1 41507.2n 0 73505.0n 0 73505.1n 1 73505.2n 0 73505.3n 1 73505.4n 0 73505.5n 1
++ 73505.6n 0 73505.7n 1 73505.8n 0 73505.9n 1 73506.0n 0 73506.1n 1 73506.2n 0 73506.3n 1
++ 73506.4n 0 73506.5n 1 73506.6n 0 73506.7n 1 73506.8n 0 73506.9n 1 73507.0n 0 73507.1n 1
++ 73507.2n 0 76505.0n 0 76505.1n 1 76505.2n 0 76505.3n 1 76505.4n 0 76505.5n 1 76505.6n 0
++ 76505.7n 1 76505.8n 0 76505.9n 1 76506.0n 0 76506.1n 1 76506.2n 0 76506.3n 1 76506.4n 0
++ 76506.5n 1 76506.6n 0 76506.7n 1 76506.8n 0 76506.9n 1 76507.0n 0 76507.1n 1 76507.2n 0
++ 78505.0n 0 78505.1n 1 78505.2n 0 78505.3n 1 78505.4n 0 78505.5n 1 78505.6n 0 78505.7n 1
++ 78505.8n 0 78505.9n 1 78506.0n 0 78506.1n 1 78506.2n 0 78506.3n 1 78506.4n 0 78506.5n 1
++ 78506.6n 0 78506.7n 1 78506.8n 0 78506.9n 1 78507.0n 0 78507.1n 1 78507.2n 0)
+rctl   BC 0 1meg
 
 .control
 set num_threads=1
 save ramp sum vref
-tran 1n 163.6u 0 2n uic
+stop when time = 38.55u
+stop when time = 39.70u
+stop when time = 39.85u
+stop when time = 39.97u
+stop when time = 74.55u
+stop when time = 75.70u
+stop when time = 75.85u
+stop when time = 75.97u
+tran 1n 111.6u 0 4n uic
+
+* preset to code 1953, from the bottom coarse step (periods 34 and 35 are
+* sampled at 37.48 and 38.48 us)
+let drawn_cint = 12.6e-12
+meas tran lower_34 find v(ramp) at=37.48u
+meas tran lower_35 find v(ramp) at=38.48u
+let start_mid = v(ramp)[length(v(ramp)) - 1]
+let target_mid = lower_35 + 29*(lower_35 - lower_34)
+let first_mid = 0.97*(target_mid - start_mid)*drawn_cint/1.15e-6
+alter ipreset dc = $&first_mid
+resume
+alter ipreset dc = 0
+resume
+let reached_mid = v(ramp)[length(v(ramp)) - 1]
+let cint_mid = first_mid*1.15e-6/(reached_mid - start_mid)
+let second_mid = (target_mid - reached_mid)*cint_mid/0.12e-6
+alter ipreset dc = $&second_mid
+resume
+alter ipreset dc = 0
+resume
+
+* preset to code 3905, from the coarse step of period 39 (periods 38, 39 and
+* 71 are sampled at 41.48, 42.48 and 74.48 us)
+meas tran middle_38 find v(ramp) at=41.48u
+meas tran middle_39 find v(ramp) at=42.48u
+meas tran middle_71 find v(ramp) at=74.48u
+let start_top = v(ramp)[length(v(ramp)) - 1]
+let target_top = middle_71 + 29*(middle_39 - middle_38)
+let first_top = 0.97*(target_top - start_top)*drawn_cint/1.15e-6
+alter ipreset dc = $&first_top
+resume
+alter ipreset dc = 0
+resume
+let reached_top = v(ramp)[length(v(ramp)) - 1]
+let cint_top = first_top*1.15e-6/(reached_top - start_top)
+let second_top = (target_top - reached_top)*cint_top/0.12e-6
+alter ipreset dc = $&second_top
+resume
+alter ipreset dc = 0
+resume
+
 rusage trantime totiter traniter tranpoints
+let preset_cint_pf = cint_mid*1e12
+print preset_cint_pf
+let preset_cint_pf = cint_top*1e12
+print preset_cint_pf
 
 meas tran sum_min_v min v(sum) from=2u
 meas tran sum_max_v max v(sum) from=2u
 meas tran vref_min_v min v(vref) from=2u
 meas tran vref_max_v max v(vref) from=2u
+meas tran preset_sum_min_v min v(sum) from=38.55u to=40u
+meas tran preset_sum_max_v max v(sum) from=38.55u to=40u
+meas tran preset_sum_min_v min v(sum) from=74.55u to=76u
+meas tran preset_sum_max_v max v(sum) from=74.55u to=76u
 
 * The level of period k is RAMP 20 ns before the clock falls in period k + 1,
 * on a 1 ns grid. By then the SUM switches of period k have opened and their
@@ -102,10 +188,10 @@ meas tran vref_max_v max v(vref) from=2u
 linearize v(ramp)
 set tranplot = $curplot
 let points = length(v(ramp))
-let levels = vector(161) * 0
+let levels = vector(109) * 0
 let count = 0
 let k = 0
-while k < 161
+while k < 109
   let index = 2000 + (k + 1) * 1000 + 480
   if index < points
     let levels[k] = v(ramp)[index]
@@ -117,7 +203,7 @@ echo "ramp_samples = $&count"
 
 * period index and level, two columns
 setplot new
-let period = vector(161)
+let period = vector(109)
 let levels = {$tranplot}.levels
 setscale period
 wrdata levels.txt levels
