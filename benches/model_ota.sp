@@ -48,9 +48,12 @@ iprobe 0 SUM dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 option reltol=1e-6 vntol=1e-9 abstol=1e-14
-* RAMP to about 2.95 V: with a fine step above 586 uV, code 4095 of the
-* model's ramp lies above 2.7 V
-dc vlevel -0.05 2.65 0.05
+* RAMP less SUM from -0.05 V to VDDA less 0.2 V in 5 mV steps. The top would
+* need RAMP at VDDA + 0.1 V, so the sweep always runs past the OTA's output
+* range, which model_figures.loop_end finds.
+op
+let sweep_top = v(vdda) - 0.2
+dc vlevel -0.05 $&sweep_top 0.005
 wrdata model_ota_dc.txt v(ramp) v(sum) v(vref) i(vlevel)
 ac lin 1 1k 1k
 let cint_f = 1 / (2 * pi * 1e3 * mag(v(ramp)))

@@ -21,6 +21,7 @@
 //   hold_cap_f         F     hold deck, capacitance of an open hold at 1 MHz
 //   leak_low_ramp_v    V     hold deck, RAMP level of the hold_leak_low_a table
 //   leak_high_ramp_v   V     hold deck, RAMP level of the hold_leak_high_a table
+//   ramp_max_v         V     OTA deck, highest RAMP level of the OTA's output range
 //
 //   Table              Level  Unit  Block simulation
 //   sum_err_v          RAMP   V     OTA deck, SUM less VREF at DC (the OTA's input error)
@@ -43,13 +44,13 @@ module tresa_model (
     // Parameters
     // -----------------------------------------------------------------------
 
-    localparam int SCALARS  = 10;
+    localparam int SCALARS  = 11;
     localparam int TABLES   = 6;
-    localparam int MAX_ROWS = 64;
+    localparam int MAX_ROWS = 128;
 
     localparam int VREF_BENCH = 0, RESET_LEVEL = 1, FINE_STEP = 2, FINE_FROM = 3,
                    COARSE_STEP = 4, COARSE_FROM = 5, CINT = 6, HOLD_CAP = 7,
-                   LEAK_LOW_RAMP = 8, LEAK_HIGH_RAMP = 9;
+                   LEAK_LOW_RAMP = 8, LEAK_HIGH_RAMP = 9, RAMP_MAX = 10;
     localparam int SUM_ERR = 0, SUM_LEAK = 1, HOLD_TAU = 2, PEDESTAL = 3,
                    HOLD_LEAK_LOW = 4, HOLD_LEAK_HIGH = 5;
 
@@ -75,6 +76,7 @@ module tresa_model (
         scalar_name[HOLD_CAP]       = "hold_cap_f";
         scalar_name[LEAK_LOW_RAMP]  = "leak_low_ramp_v";
         scalar_name[LEAK_HIGH_RAMP] = "leak_high_ramp_v";
+        scalar_name[RAMP_MAX]       = "ramp_max_v";
         table_name[SUM_ERR]         = "sum_err_v";
         table_name[SUM_LEAK]        = "sum_leak_a";
         table_name[HOLD_TAU]        = "hold_tau_s";
@@ -204,13 +206,15 @@ module tresa_model (
         return reference + lookup(SUM_ERR, level);
     endfunction
 
-    // RAMP is the voltage across C_int plus SUM, which itself depends on RAMP
+    // RAMP is the voltage across C_int plus SUM, which itself depends on RAMP.
+    // The OTA cannot drive RAMP past its output range, so RAMP stays there
+    // while further steps still add to the voltage across C_int.
     function automatic real ramp_from(input real across, input real guess);
         real level;
         level = guess;
         repeat (8)
             level = across + sum_at(VREF, level);
-        return level;
+        return level > scalar_value[RAMP_MAX] ? scalar_value[RAMP_MAX] : level;
     endfunction
 
     // A step pulls Cu x SUM from SUM. The ratio Cu / C_int of each gear comes

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# model_bench.py       Block runs, model parameters, fast pass and ramp
+# model_bench.py       Block runs, model parameters and precise ramp
 # ---------------------------------------------------------------------------
 
 import os
@@ -13,7 +13,6 @@ from levels import LevelError, read_table
 ROOT = os.getcwd()
 BLOCK_DECKS = ("model_steps", "model_ota", "model_hold", "model_leak")
 MODEL_SOURCES = ("rtl/tresa_seq.sv", "model/tresa_model.sv", "model/tresa_model_runs.sv")
-COSIM = "build/rtl/tresa_seq_cosim.vvp"
 
 # Lines of an ngspice log that void a run. A failed gmin or source stepping
 # is followed by an error of its own when the operating point fails too.
@@ -53,13 +52,31 @@ def expand(path, drop):
     return lines
 
 
+def header_parameters(header):
+    """The .param lines of the sign-off header."""
+    with open(header) as handle:
+        return [line.strip() for line in handle if line.lower().startswith(".param ")]
+
+
 def write_deck(template, path, header, netlist):
-    """A deck from a project deck: its title, the sign-off header and cells, then its body."""
+    """A deck from a project deck: its title, the sign-off header and cells, its body, the header's parameters.
+
+    ngspice takes the last .param of a name, so the header's parameters
+    (the corner's and those of --at) are given again after the body, where
+    they win over a deck's own defaults. A parameter defined twice can make
+    ngspice lose another one that stands without braces, so spare names
+    follow, as signoff writes them after a plain deck.
+    """
     lines = expand(template, defined_cells(netlist))
     lines = [line for line in lines if not line.startswith(".include $SIGNOFF")]
-    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise LevelError(f"{template}: no .end line")
+    end = ends[-1]
+    tail = header_parameters(header) + [".param " + " ".join(f"spare{n}=0" for n in range(100))]
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:end] + tail + lines[end:])
     with open(path, "w") as handle:
-        handle.write(text)
+        handle.write(text + "\n")
 
 
 def start_ngspice(deck, folder):
@@ -87,12 +104,12 @@ def finish_ngspice(process, deck, folder):
 # Model
 # ---------------------------------------------------------------------------
 
-def run_model(folder, params, run, out):
+def run_model(folder, params, run, out, options=()):
     binary = os.path.join(folder, "tresa_model_runs.vvp")
     if not os.path.exists(binary):
         subprocess.run(["iverilog", "-g2012", "-o", binary] + [os.path.join(ROOT, name) for name in MODEL_SOURCES],
                        check=True)
-    result = subprocess.run(["vvp", "-n", binary, f"+model_params={params}", f"+run={run}", f"+out={out}"],
+    result = subprocess.run(["vvp", "-n", binary, f"+model_params={params}", f"+run={run}", f"+out={out}", *options],
                             cwd=folder, capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise LevelError(f"model {run}: {result.stdout.strip()} {result.stderr.strip()}")
@@ -108,8 +125,9 @@ def level_name(level):
 
 
 def block_parameters(folder, logs, vdda):
-    """(scalars, tables, figures) of the model from the three block runs."""
+    """(scalars, tables, figures) of the model from the four block runs."""
     ota_rows = mf.read_rows(os.path.join(folder, "model_ota_dc.txt"), 5)
+    ramp_max = mf.output_range(ota_rows)
     sum_error, sum_leak = mf.ota_tables(ota_rows)
     cint = mf.printed_values(logs["model_ota"], ("cint_f",))["cint_f"]
 
@@ -135,10 +153,11 @@ def block_parameters(folder, logs, vdda):
         ("hold_cap_f", printed["hold_cap_f"]),
         ("leak_low_ramp_v", mf.LEAK_RAMPS[0]),
         ("leak_high_ramp_v", mf.LEAK_RAMPS[1]),
+        ("ramp_max_v", ramp_max),
     ]
     tables = [
-        ("sum_err_v", sum_error),
-        ("sum_leak_a", sum_leak),
+        ("sum_err_v", mf.thin(sum_error)),
+        ("sum_leak_a", mf.thin(sum_leak)),
         ("hold_tau_s", [(level, tau) for level, tau, _ in hold]),
         ("pedestal_v", [(level, pedestal) for level, _, pedestal in hold]),
         ("hold_leak_low_a", leak_low),
@@ -152,9 +171,12 @@ def block_parameters(folder, logs, vdda):
         ("idle_drift_uv", steps["idle_drift_v"] * 1e6),
         ("cint_pf", cint * 1e12),
         ("hold_cap_pf", printed["hold_cap_f"] * 1e12),
+        ("ramp_max_v", ramp_max),
     ]
+    # no gain is printed above the output range, which is printed itself
     for level in mf.GAIN_LEVELS:
-        figures.append((f"gain_db_{level_name(level)}", mf.gain_db(sum_error, level)))
+        if level <= ramp_max:
+            figures.append((f"gain_db_{level_name(level)}", mf.gain_db(sum_error, level)))
     for level, tau, pedestal in hold:
         figures += [(f"tau_ns_{level_name(level)}", tau * 1e9), (f"pedestal_lsb_{level_name(level)}", pedestal / mf.LSB)]
     figures.append(("sum_leak_pa_max", max(abs(leak) for _, leak in sum_leak) * 1e12))
@@ -171,8 +193,6 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise LevelError(f"not set: {', '.join(missing)}")
-    if not os.path.exists(os.path.join(ROOT, COSIM)):
-        raise LevelError(f"{COSIM} is not built")
     return {name: os.environ[name] for name in names}
 
 
@@ -182,48 +202,30 @@ def write_levels(path, levels):
             handle.write(f"{code} {levels[code]:.9e}\n")
 
 
-def main():
-    env = environment()
+def model_parameters(env):
+    """(parameter file, block figures) from the block decks, run one after another."""
     folder, corner = env["SIGNOFF_DIR"], env["SIGNOFF_CORNER"]
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-
-    # the transistor fast pass runs beside the block decks, two runs at a time
-    decks = ("fastpass",) + BLOCK_DECKS
-    for deck in decks:
-        write_deck(os.path.join(ROOT, "benches", deck + ".sp"), os.path.join(folder, deck + ".sp"), header, netlist)
-    fastpass = start_ngspice("fastpass", folder)
     logs, failures = {}, []
     for deck in BLOCK_DECKS:
+        write_deck(os.path.join(ROOT, "benches", deck + ".sp"), os.path.join(folder, deck + ".sp"),
+                   env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         try:
             logs[deck] = finish_ngspice(start_ngspice(deck, folder), deck, folder)
         except LevelError as error:
             failures.append(str(error))
+    if failures:
+        raise LevelError("; ".join(failures))
 
-    figures = []
+    scalars, tables, figures = block_parameters(folder, logs, float(env["SIGNOFF_VDD"]))
     params = os.path.join(folder, f"params_{corner}.txt")
-    if not failures:
-        try:
-            scalars, tables, figures = block_parameters(folder, logs, float(env["SIGNOFF_VDD"]))
-            with open(params, "w") as handle:
-                handle.write(f"# Generated by scripts/model_bench.py at {corner} from the model_* block decks\n")
-                handle.write("\n".join(mf.param_lines(scalars, tables)) + "\n")
-            ramp = read_table(run_model(folder, params, "ramp", os.path.join(folder, "model_ramp.txt")), 4096)
-            figures.append(("inl_lsb", mf.inl_lsb(ramp)))
-            model = read_table(run_model(folder, params, "fastpass", os.path.join(folder, "model_fastpass.txt")))
-        except LevelError as error:
-            failures.append(str(error))
+    with open(params, "w") as handle:
+        handle.write(f"# Generated by scripts/model_bench.py at {corner} from the model_* block decks\n")
+        handle.write("\n".join(mf.param_lines(scalars, tables)) + "\n")
+    return params, figures
 
-    try:
-        finish_ngspice(fastpass, "fastpass", folder)
-        transistors = read_table(os.path.join(folder, "held.txt"))
-        write_levels(os.path.join(folder, "transistor_fastpass.txt"), transistors)
-        if not failures:
-            figures.append(("match_lsb", mf.match_lsb(model, transistors)))
-            for code in sorted(model):
-                figures.append((f"diff_lsb_{code}", (model[code] - transistors[code]) / mf.LSB))
-    except LevelError as error:
-        failures.append(str(error))
 
+def print_figures(figures, failures):
+    """Print the figures, then the failures; the exit code."""
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     for failure in failures:
@@ -231,9 +233,23 @@ def main():
     return 1 if failures else 0
 
 
-if __name__ == "__main__":
+def main():
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    params, figures = model_parameters(env)
+    ramp = read_table(run_model(folder, params, "ramp", os.path.join(folder, "model_ramp.txt")), 4096)
+    figures.append(("inl_lsb", mf.inl_lsb(ramp)))
+    return print_figures(figures, [])
+
+
+def run(bench):
+    """Exit with the bench's code, or 1 with the reason when it cannot finish."""
     try:
-        sys.exit(main())
+        sys.exit(bench())
     except LevelError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run(main)

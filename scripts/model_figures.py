@@ -26,6 +26,9 @@ LEAK_LEVELS = (0.0, 0.3, 0.9, 1.5, 2.1, 2.7)
 LEAK_RAMPS = (0.3, 2.7)
 GAIN_LEVELS = (0.3, 0.5, 1.5, 2.5, 2.7)
 PEDESTAL_DELAY = 300e-9
+LOOP_GAIN_MIN = 100.0
+RANGE_FROM = 1.5
+TABLE_SPACING = 0.05
 
 
 # ---------------------------------------------------------------------------
@@ -109,17 +112,60 @@ def interpolate(table, level):
     return table[-1][1]
 
 
-def ota_tables(rows):
-    """SUM less VREF and the current into SUM, each against RAMP, from the DC sweep.
+def loop_end(rows):
+    """(rows in sweep order, index of the last row of the OTA's output range or None).
 
-    rows: (RAMP less SUM, RAMP, SUM, VREF, current of the level source).
+    rows: (RAMP less SUM, RAMP, SUM, VREF, current of the level source), the
+    first column being the swept level. The range ends at the first pair of
+    rows above RANGE_FROM between which the loop's incremental DC gain, the
+    rise of RAMP over the change of SUM less VREF, falls below LOOP_GAIN_MIN
+    (40 dB). None means that the loop holds up to the end of the sweep.
     """
-    points = sorted((ramp, sum_node - vref, -current) for _, ramp, sum_node, vref, current in rows)
-    if points[0][0] > 0.3 or points[-1][0] < 2.7:
-        raise LevelError(f"the sweep covers RAMP from {points[0][0]:.3f} to {points[-1][0]:.3f} V, not 0.3 to 2.7 V")
+    ordered = sorted(rows, key=lambda row: row[0])
+    for index in range(1, len(ordered)):
+        low, high = ordered[index - 1], ordered[index]
+        if low[1] < RANGE_FROM:
+            continue
+        rise = high[1] - low[1]
+        error_change = (high[2] - high[3]) - (low[2] - low[3])
+        if rise < LOOP_GAIN_MIN * abs(error_change):
+            return ordered, index - 1
+    return ordered, None
+
+
+def output_range(rows):
+    """The highest RAMP level of the OTA's output range, from the DC sweep."""
+    ordered, last = loop_end(rows)
+    if last is None:
+        raise LevelError(f"the loop holds RAMP up to the end of the sweep at {ordered[-1][1]:.3f} V,"
+                         " so the sweep does not show the output range")
+    return ordered[last][1]
+
+
+def ota_tables(rows):
+    """SUM less VREF and the current into SUM, each against RAMP, over the OTA's output range.
+
+    The whole sweep is taken where the loop holds up to its end.
+    """
+    ordered, last = loop_end(rows)
+    held = ordered if last is None else ordered[:last + 1]
+    points = [(ramp, sum_node - vref, -current) for _, ramp, sum_node, vref, current in held]
+    if points[0][0] > 0.3:
+        raise LevelError(f"the sweep starts at RAMP = {points[0][0]:.3f} V, above 0.3 V")
+    if last is None and points[-1][0] < 2.7:
+        raise LevelError(f"the sweep ends at RAMP = {points[-1][0]:.3f} V, below 2.7 V and inside the output range")
     if any(high - low <= 0 for (low, _, _), (high, _, _) in zip(points, points[1:])):
         raise LevelError("RAMP does not rise with the sweep")
     return [(ramp, error) for ramp, error, _ in points], [(ramp, leak) for ramp, _, leak in points]
+
+
+def thin(table, spacing=TABLE_SPACING):
+    """Rows of a sorted [(level, value)] table at least spacing apart, the last row kept."""
+    kept = [table[0]]
+    for row in table[1:-1]:
+        if row[0] - kept[-1][0] >= spacing * (1 - 1e-6):
+            kept.append(row)
+    return kept + table[-1:] if len(table) > 1 else kept
 
 
 def gain_db(sum_error, level):

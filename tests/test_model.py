@@ -28,12 +28,12 @@ CINT = 12.6e-12
 CHANNEL0_OPEN_US = 108.5
 
 
-def params(gain=None, pedestal=0.0, sum_leak=0.0, hold_leak=0.0):
+def params(gain=None, pedestal=0.0, sum_leak=0.0, hold_leak=0.0, ramp_max=3.5):
     """Parameter lines with exact steps and the chosen departures from them."""
     scalars = {
         "vref_v": 0.3, "reset_level_v": RESET, "fine_step_v": LSB, "fine_from_v": 0.3,
         "coarse_step_v": 64 * LSB, "coarse_from_v": 0.3, "cint_f": CINT, "hold_cap_f": HOLD_CAP,
-        "leak_low_ramp_v": 0.3, "leak_high_ramp_v": 2.7,
+        "leak_low_ramp_v": 0.3, "leak_high_ramp_v": 2.7, "ramp_max_v": ramp_max,
     }
     lines = [f"{name} {value!r}" for name, value in scalars.items()]
     for level in (0.0, 0.3, 1.5, 2.7):
@@ -119,12 +119,38 @@ class ModelTest(unittest.TestCase):
         self.assertLess(held[4002], RESET + 4002 * LSB - 0.1 * LSB)
         self.assertAlmostEqual(held[0], RESET, delta=0.01 * LSB)
 
+    def test_ramp_stays_at_the_output_range(self):
+        clip = 2.0
+        counts = gear_counts(FAST_CODES)
+        held = self.held(params(ramp_max=clip))
+        for code, (coarse, fine) in counts.items():
+            expected = min(RESET + (64 * coarse + fine) * LSB, clip)
+            self.assertAlmostEqual((held[code] - expected) / LSB, 0, delta=0.002, msg=code)
+        self.assertAlmostEqual((held[4002] - clip) / LSB, 0, delta=0.002)
+
+        # the clipped ramp bends away from its end-point line at the clip
+        result, out = self.run_model(params(ramp_max=clip), run="ramp")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        levels = read_table(out, 4096)
+        self.assertAlmostEqual(levels[4095], clip, places=9)
+        first = (clip - RESET) / LSB
+        expected = first * (1 - (clip - RESET) / (4095 * LSB))
+        self.assertAlmostEqual(inl_lsb(levels), expected, delta=1.0)
+
+        result, out = self.run_model(params(ramp_max=RESET + 4095 * LSB + 0.05), run="ramp")
+        self.assertAlmostEqual(inl_lsb(read_table(out, 4096)), 0, delta=0.01)
+
     def test_bad_parameter_files_fail(self):
         for name in ("model_params_garbled.txt", "model_params_missing.txt", "model_params_unknown.txt",
-                     "model_params_twice.txt", "no_such_params.txt"):
+                     "model_params_twice.txt", "model_params_no_range.txt", "no_such_params.txt"):
             result, out = self.run_model(None, path=os.path.join(CASES, name))
             self.assertNotEqual(result.returncode, 0, name)
             self.assertFalse(os.path.exists(out), name)
+
+        # the file without its output range runs once that is given
+        with open(os.path.join(CASES, "model_params_no_range.txt")) as handle:
+            result, out = self.run_model(handle.read() + "ramp_max_v 3.5\n")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
 
 
 if __name__ == "__main__":

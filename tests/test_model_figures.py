@@ -115,6 +115,94 @@ class OtaTest(unittest.TestCase):
             mf.read_rows(os.path.join(CASES, "no_such_table.txt"), 5)
 
 
+def sweep_rows(error, tops, clip=None, step=0.005):
+    """OTA sweep rows (RAMP less SUM, RAMP, SUM, VREF, current) for an input error against RAMP.
+
+    RAMP runs over the given levels, and past clip it stays there while the
+    swept level goes on, which leaves the rest on SUM.
+    """
+    rows, level = [], 0.25
+    while level <= tops + 1e-9:
+        ramp = level if clip is None else min(level, clip)
+        sum_node = 0.3 + error(ramp) - (level - ramp)
+        rows.append([ramp - sum_node, ramp, sum_node, 0.3, -1e-15 * ramp])
+        level += step
+    return rows
+
+
+def linear(gain):
+    return lambda ramp: 1e-4 - ramp / gain
+
+
+class OutputRangeTest(unittest.TestCase):
+
+    def test_hard_clip(self):
+        for clip in (2.95, 3.26):
+            rows = sweep_rows(linear(1e4), 3.4, clip=clip)
+            for order in (rows, rows[::-1]):
+                found = mf.output_range(order)
+                self.assertLessEqual(found, clip + 1e-9)
+                self.assertGreater(found, clip - 0.006)
+
+    def test_soft_knee_ends_at_40_db(self):
+        # |dE/dRAMP| = 1e-4 + 2 k (RAMP - 2.9) reaches 1e-2 at 2.9 + 0.0099 / (2 k)
+        for curvature, expected in ((0.5, 2.9099), (0.25, 2.9198)):
+            def error(ramp, k=curvature):
+                return 1e-4 - ramp / 1e4 - (k * (ramp - 2.9) ** 2 if ramp > 2.9 else 0.0)
+            rows = sweep_rows(error, 3.1, step=0.001)
+            self.assertAlmostEqual(mf.output_range(rows), expected, delta=0.0015)
+
+    def test_lowest_end_above_mid_range_counts(self):
+        # a weak stretch at 0.5 V is below the mid-range and does not end the range;
+        # of two knees above it, the lower one ends the range in either order of the rows
+        def error(ramp):
+            value = 1e-4 - ramp / 1e4
+            if 0.5 < ramp < 0.6:
+                value -= 0.05 * (ramp - 0.5)
+            elif ramp >= 0.6:
+                value -= 0.005
+            if 2.2 < ramp < 2.25:
+                value -= 0.05 * (ramp - 2.2)
+            elif ramp >= 2.25:
+                value -= 0.0025
+            return value
+        rows = sweep_rows(error, 3.3, clip=2.8)
+        for order in (rows, rows[::-1]):
+            self.assertAlmostEqual(mf.output_range(order), 2.2, delta=0.0051)
+
+    def test_sweep_that_never_leaves_the_range_fails(self):
+        rows = sweep_rows(linear(1e4), 2.95)
+        with self.assertRaises(LevelError):
+            mf.output_range(rows)
+        error, _ = mf.ota_tables(rows)
+        self.assertAlmostEqual(error[-1][0], 2.95, places=6)
+
+    def test_tables_end_at_the_range(self):
+        for clip in (2.6, 3.1):
+            rows = sweep_rows(linear(1e4), 3.3, clip=clip)
+            error, leak = mf.ota_tables(rows)
+            self.assertEqual(error[-1][0], mf.output_range(rows))
+            self.assertEqual([level for level, _ in error], [level for level, _ in leak])
+            self.assertAlmostEqual(mf.gain_db(error, 1.5), 80, places=3)
+
+
+class ThinTest(unittest.TestCase):
+
+    def test_spacing_and_last_row(self):
+        table = [(0.25 + 0.005 * index, float(index)) for index in range(603)]
+        kept = mf.thin(table)
+        self.assertEqual(kept[0], table[0])
+        self.assertEqual(kept[-1], table[-1])
+        self.assertEqual(len(kept), 62)
+        gaps = [high - low for (low, _), (high, _) in zip(kept, kept[1:])]
+        self.assertTrue(all(abs(gap - 0.05) < 1e-9 for gap in gaps[:-1]), gaps)
+        self.assertAlmostEqual(gaps[-1], 0.01, places=9)
+
+    def test_short_tables(self):
+        self.assertEqual(mf.thin([(0.3, 1.0)]), [(0.3, 1.0)])
+        self.assertEqual(mf.thin([(0.3, 1.0), (0.301, 2.0)]), [(0.3, 1.0), (0.301, 2.0)])
+
+
 class HoldTest(unittest.TestCase):
 
     def test_tau_and_pedestals(self):
