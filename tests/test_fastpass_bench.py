@@ -2,8 +2,11 @@
 # test_fastpass_bench.py  Tests of the fastpass command bench
 # ---------------------------------------------------------------------------
 
+import contextlib
+import io
 import os
 import shutil
+import stat
 import sys
 import tempfile
 import unittest
@@ -23,6 +26,18 @@ FORWARDED = [
     ("vdda_current_ua", 50.3), ("vddl_current_ua", 2.41), ("sum_min_v", 0.065), ("sum_max_v", 1.79),
     ("lv_max_v", 0.44), ("held0", 0.3004),
 ]
+
+
+# A stand-in for ngspice: the fast pass prints the case log and writes its
+# held levels, or stops, and every block deck leaves nothing behind
+FAKE_NGSPICE = """#!/bin/sh
+if [ "$2" = fastpass.sp ]; then
+  if [ -n "$FAKE_STOP" ]; then echo "doAnalyses: TRAN:  Timestep too small"; exit 1; fi
+  cat "$FAKE_LOG"
+  printf ' 0 3.0e-01\\n 644 6.9e-01\\n 1930 1.49e+00\\n 3213 2.28e+00\\n 4002 2.76e+00\\n' > held.txt
+fi
+exit 0
+"""
 
 
 def read_case(name):
@@ -116,6 +131,61 @@ class HoldStartTest(unittest.TestCase):
         os.environ["SIGNOFF_HOLD_START"] = "2.7x"
         with self.assertRaises(LevelError):
             fb.model_options()
+
+
+class MainTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        tools = os.path.join(self.folder, "tools")
+        os.mkdir(tools)
+        ngspice = os.path.join(tools, "ngspice")
+        with open(ngspice, "w") as handle:
+            handle.write(FAKE_NGSPICE)
+        os.chmod(ngspice, stat.S_IRWXU)
+        run = os.path.join(self.folder, "run")
+        os.mkdir(run)
+        header = os.path.join(run, "header.spice")
+        with open(header, "w") as handle:
+            handle.write(".param vdd=3.3\n")
+        netlist = os.path.join(run, "cells.spice")
+        with open(netlist, "w") as handle:
+            handle.write("* cells\n")
+        self.saved = dict(os.environ), fb.COSIM, mb.ROOT
+        os.environ.update(PATH=tools + os.pathsep + os.environ["PATH"], SIGNOFF_DIR=run, SIGNOFF_HEADER=header,
+                          SIGNOFF_NETLIST=netlist, SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3",
+                          FAKE_LOG=os.path.join(CASES, "fastpass_bench.log"))
+        os.environ.pop("SIGNOFF_HOLD_START", None)
+        fb.COSIM = header
+        mb.ROOT = os.path.join(HERE, "..")
+
+    def tearDown(self):
+        environment, fb.COSIM, mb.ROOT = self.saved
+        os.environ.clear()
+        os.environ.update(environment)
+        shutil.rmtree(self.folder)
+
+    def run_main(self):
+        out, err = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            code = fb.main()
+        return code, out.getvalue(), err.getvalue()
+
+    def test_failed_block_decks_fail_the_bench_and_the_fast_pass_is_still_printed(self):
+        code, out, err = self.run_main()
+        self.assertEqual(code, 1)
+        printed = [line.split(" = ")[0] for line in out.splitlines()]
+        self.assertEqual(printed[:len(FORWARDED)], [name for name, _ in FORWARDED])
+        self.assertIn("worst_err_lsb", printed)
+        self.assertNotIn("model_match_lsb", printed)
+        self.assertIn("model_ota_dc.txt", err)
+
+    def test_stopped_fast_pass_fails_the_bench(self):
+        os.environ["FAKE_STOP"] = "1"
+        code, out, err = self.run_main()
+        self.assertEqual(code, 1)
+        self.assertEqual(out, "")
+        self.assertIn("fastpass: ngspice exit 1", err)
 
 
 class WriteDeckTest(unittest.TestCase):
