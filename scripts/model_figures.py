@@ -119,7 +119,8 @@ def loop_end(rows):
     first column being the swept level. The range ends at the first pair of
     rows above RANGE_FROM between which the loop's incremental DC gain, the
     rise of RAMP over the change of SUM less VREF, falls below LOOP_GAIN_MIN
-    (40 dB). None means that the loop holds up to the end of the sweep.
+    (40 dB), so that the input error moves by more than 1% of each rise of
+    RAMP. None means that the loop holds up to the end of the sweep.
     """
     ordered = sorted(rows, key=lambda row: row[0])
     for index in range(1, len(ordered)):
