@@ -70,21 +70,20 @@ def ran_clean(log):
 def transistor_table(run, corner):
     """(bench, path) of a finished transistor fast pass at a corner, or None.
 
-    The fast pass deck writes held.txt even when its transient stops, with
-    placeholder levels, so held.txt counts only beside an ngspice log that
-    is clean (run.log of a deck bench, fastpass.log of a command bench).
-    transistor_fastpass.txt is written by the model bench after a clean run.
+    held.txt counts only beside an ngspice log that is clean (run.log of a
+    deck bench, fastpass.log of the command bench), because a stopped run
+    leaves zeros there. transistor_fastpass.txt is written by the command
+    bench after a clean run.
     """
-    for bench in ("fastpass", "model"):
-        folder = bench_folder(run, bench, corner)
-        path = os.path.join(folder, "transistor_fastpass.txt")
-        if os.path.exists(path):
-            return bench, path
-        path = os.path.join(folder, "held.txt")
-        logs = [os.path.join(folder, name) for name in ("run.log", "fastpass.log")]
-        logs = [log for log in logs if os.path.exists(log)]
-        if os.path.exists(path) and logs and all(map(ran_clean, logs)):
-            return bench, path
+    folder = bench_folder(run, "fastpass", corner)
+    path = os.path.join(folder, "transistor_fastpass.txt")
+    if os.path.exists(path):
+        return "fastpass", path
+    path = os.path.join(folder, "held.txt")
+    logs = [os.path.join(folder, name) for name in ("run.log", "fastpass.log")]
+    logs = [log for log in logs if os.path.exists(log)]
+    if os.path.exists(path) and logs and all(map(ran_clean, logs)):
+        return "fastpass", path
     return None
 
 
@@ -312,19 +311,19 @@ def inl_data(run):
 
 def fastpass_data(run):
     transistors, model, views = [], [], {}
-    for corner in corners(run, "fastpass", "model"):
+    for corner in corners(run, "fastpass"):
         source = transistor_table(run, corner)
         if source:
             bench, path = source
             transistors.append((corner, held_errors(read_table(path))))
             views.setdefault((bench, core_view(os.path.dirname(path))), []).append(corner)
-        path = os.path.join(bench_folder(run, "model", corner), "model_fastpass.txt")
+        path = os.path.join(bench_folder(run, "fastpass", corner), "model_fastpass.txt")
         if os.path.exists(path):
             model.append((corner, held_errors(read_table(path))))
     require(transistors, run, "a finished transistor fast pass (held.txt or transistor_fastpass.txt)")
     require(model, run, "model_fastpass.txt")
     parts = [("transistors from ", bench, names, view) for (bench, view), names in views.items()]
-    parts.append(("model from ", "model", [corner for corner, _ in model], "model"))
+    parts.append(("model from ", "fastpass", [corner for corner, _ in model], "model"))
     figures = [(f"{corner} {kind} worst_err_lsb", max(abs(error) for _, error in errors))
                for kind, curves in (("transistors", transistors), ("model", model)) for corner, errors in curves]
     return {"transistors": transistors, "model": model, "caption": caption(run, parts), "figures": figures}

@@ -104,17 +104,22 @@ def model_corner(run, corner, errors=None, transistors=None, cells=EXTRACTED, le
     write_text(os.path.join(folder, "header.spice"), f"* {corner}\n.temp {TEMPERATURES.get(corner, 27)}\n")
     write_text(os.path.join(folder, "model_leak.log"), CLEAN_LOG)
     write_table(os.path.join(folder, "model_ramp.txt"), bowed_ramp(0.3))
-    write_table(os.path.join(folder, "model_fastpass.txt"), held(errors or {}))
     write_rows(os.path.join(folder, "model_ota_dc.txt"), ota_rows())
     write_params(os.path.join(folder, f"params_{corner}.txt"), leak_low=leak_low)
+
+    # the model's fast pass and the transistors' are the fastpass bench's
+    fastpass = dp.bench_folder(run, "fastpass", corner)
+    os.makedirs(fastpass, exist_ok=True)
+    write_text(os.path.join(fastpass, "cells.spice"), cells)
+    write_table(os.path.join(fastpass, "model_fastpass.txt"), held(errors or {}))
     if transistors is not None:
-        write_table(os.path.join(folder, "transistor_fastpass.txt"), held(transistors))
+        write_table(os.path.join(fastpass, "transistor_fastpass.txt"), held(transistors))
     return folder
 
 
 def fastpass_corner(run, corner, errors, log):
     folder = dp.bench_folder(run, "fastpass", corner)
-    os.makedirs(folder)
+    os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write(EXTRACTED)
     write_table(os.path.join(folder, "held.txt"), held(errors))
@@ -123,22 +128,27 @@ def fastpass_corner(run, corner, errors, log):
 
 
 def ramp_levels(bottom=0.0, top=0.0, step=LSB, stop=None):
-    """The 161 period levels of the ramp bench, its two coarse steps off by the given fine steps.
+    """The period levels of the ramp bench, its two measured coarse steps off by the given fine steps.
 
-    From period stop on, the levels are the zeros of a stopped run.
+    Each preset period stands at the level that the bench aims it at, and
+    from period stop on, the levels are the zeros of a stopped run.
     """
-    coarse = {period for period in range(36, 66)} | {period for period in range(98, 128)}
+    presets = {reached - offset: (start, coarse) for reached, start, coarse in ramp_post.PRESETS.values()
+               for offset in range(3)}
+    coarse = {ramp_post.PRESETS["middle"][0] + 1, ramp_post.PRESETS["top"][0] + 1}
     levels, level = {0: 0.3}, 0.3
     for period in range(1, ramp_post.PERIODS):
         if period == 1:
-            rise = 0.0
+            level += 0.0
+        elif period in presets:
+            start, step_at = presets[period]
+            level = levels[start] + ramp_post.PRESET_STEPS * (levels[step_at] - levels[step_at - 1])
         elif period == ramp_post.COARSE_STEPS["bottom"]:
-            rise = (64 + bottom) * step
+            level += (64 + bottom) * step
         elif period == ramp_post.COARSE_STEPS["top"]:
-            rise = (64 + top) * step
+            level += (64 + top) * step
         else:
-            rise = 64 * step if period in coarse else step
-        level += rise
+            level += 64 * step if period in coarse else step
         levels[period] = level
     if stop is not None:
         levels.update({period: 0.0 for period in range(stop, ramp_post.PERIODS)})
@@ -149,11 +159,11 @@ def ramp_run(run, name, bottom=0.0, top=0.0, stopped=False):
     folder = dp.bench_folder(run, "ramp", name)
     os.makedirs(folder)
     write_text(os.path.join(folder, "cells.spice"), EXTRACTED)
-    write_table(os.path.join(folder, "levels.txt"), ramp_levels(bottom, top, stop=134 if stopped else None))
+    write_table(os.path.join(folder, "levels.txt"), ramp_levels(bottom, top, stop=90 if stopped else None))
     if stopped:
         shutil.copy(STOPPED_LOG, os.path.join(folder, "run.log"))
     else:
-        write_text(os.path.join(folder, "run.log"), CLEAN_LOG + "ramp_samples = 161\n")
+        write_text(os.path.join(folder, "run.log"), CLEAN_LOG + "ramp_samples = 109\n")
     return folder
 
 
@@ -492,17 +502,16 @@ class FolderTest(RunTest):
         placeholders = os.path.join(CASES, "held_stopped_run.txt")
         folder = fastpass_corner(self.run, "slow_cold", {}, "fastpass_stopped.log")
         shutil.copy(placeholders, os.path.join(folder, "held.txt"))
-        model = model_corner(self.run, "slow_cold")
-        shutil.copy(placeholders, os.path.join(model, "held.txt"))
         self.assertIsNone(dp.transistor_table(self.run, "slow_cold"))
-        shutil.copy(os.path.join(CASES, "fastpass_stopped.log"), os.path.join(model, "fastpass.log"))
+        os.rename(os.path.join(folder, "run.log"), os.path.join(folder, "fastpass.log"))
         self.assertIsNone(dp.transistor_table(self.run, "slow_cold"))
-
-        write_table(os.path.join(model, "transistor_fastpass.txt"), held({}))
-        table = os.path.join(model, "transistor_fastpass.txt")
-        self.assertEqual(dp.transistor_table(self.run, "slow_cold"), ("model", table))
-        shutil.copy(os.path.join(CASES, "fastpass_clean.log"), os.path.join(folder, "run.log"))
+        shutil.copy(os.path.join(CASES, "fastpass_clean.log"), os.path.join(folder, "fastpass.log"))
         self.assertEqual(dp.transistor_table(self.run, "slow_cold"), ("fastpass", os.path.join(folder, "held.txt")))
+
+        # the table that the command bench writes after a clean run comes first
+        table = os.path.join(folder, "transistor_fastpass.txt")
+        write_table(table, held({}))
+        self.assertEqual(dp.transistor_table(self.run, "slow_cold"), ("fastpass", table))
 
     def test_command_bench_log(self):
         folder = fastpass_corner(self.run, "tt", {}, "fastpass_clean.log")
@@ -530,14 +539,14 @@ class DataTest(RunTest):
         self.assertEqual([corner for corner, _ in fastpass["model"]], ["tt", "slow_cold"])
         self.assertAlmostEqual(dict(fastpass["transistors"][0][1])[644], 1.5, places=5)
         self.assertAlmostEqual(dict(fastpass["model"][1][1])[644], -0.5, places=5)
-        self.assertEqual(fastpass["caption"], f"Run {self.run}: transistors from bench model at tt, extracted core; "
-                                              "model from bench model at tt, slow_cold, model")
+        self.assertEqual(fastpass["caption"], f"Run {self.run}: transistors from bench fastpass at tt, extracted core; "
+                                              "model from bench fastpass at tt, slow_cold, model")
 
         self.assertIn("at tt, slow_cold, extracted core", dp.ota_data(self.run)["caption"])
         self.assertIn("at tt, slow_cold, schematic", dp.hold_data(self.run)["caption"])
 
-    def test_fastpass_bench_is_preferred(self):
-        model_corner(self.run, "tt", transistors={644: 1.5})
+    def test_held_levels_of_a_clean_run(self):
+        model_corner(self.run, "tt")
         fastpass_corner(self.run, "tt", {644: -0.75}, "fastpass_clean.log")
         fastpass = dp.fastpass_data(self.run)
         self.assertAlmostEqual(dict(fastpass["transistors"][0][1])[644], -0.75, places=5)
@@ -556,7 +565,8 @@ class DataTest(RunTest):
         model_corner(self.run, "tt", transistors={})
         folder = model_corner(self.run, "slow_cold", transistors={})
         shutil.copy(os.path.join(CASES, "levels_short.txt"), os.path.join(folder, "model_ramp.txt"))
-        shutil.copy(os.path.join(CASES, "held_garbled.txt"), os.path.join(folder, "transistor_fastpass.txt"))
+        shutil.copy(os.path.join(CASES, "held_garbled.txt"),
+                    os.path.join(dp.bench_folder(self.run, "fastpass", "slow_cold"), "transistor_fastpass.txt"))
         shutil.copy(os.path.join(CASES, "model_ota_garbled.txt"), os.path.join(folder, "model_ota_dc.txt"))
         shutil.copy(os.path.join(CASES, "model_params_garbled.txt"), os.path.join(folder, "params_slow_cold.txt"))
         ramp_run(self.run, "tt")
@@ -605,7 +615,7 @@ class DnlDataTest(RunTest):
     def test_corners_only_and_stopped_left_out(self):
         folder = ramp_run(self.run, "tt")
         levels = ramp_levels()
-        levels.update({period: level + (0.4 * LSB if period >= 80 else 0) for period, level in levels.items()})
+        levels.update({period: level + (0.4 * LSB if period >= 50 else 0) for period, level in levels.items()})
         write_table(os.path.join(folder, "levels.txt"), levels)
         ramp_run(self.run, "fast_hot")
         ramp_run(self.run, "slow_cold", stopped=True)
