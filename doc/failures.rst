@@ -526,3 +526,83 @@ mismatch samples) finished in hand runs of the signoff decks, at 8.3 to
 8.1 s before. The coarse errors moved by at most 0.01 LSB against the CI
 run of commit 7e11cf2 (-0.272 against -0.263 LSB at tt, -0.490 against
 -0.489 LSB at fast_hot), and the largest DNL stayed at 0.021 LSB.
+
+34. Where the ramp's time points fall
+=====================================
+
+The ramp deck of commit 1cdbc8c cut to ten periods (reset, three fine, three
+coarse, one without gear, one fine) took 24,120 time points at tt, about
+2,000 in each stepping period: 75 over the rising edge, 245 from 1.2 to
+90 ns, 600 from 90 to 150 ns under the 0.5 ns train (steps 0.02 to 0.27 ns),
+375 from 150 to 320 ns under the 2 ns train (steps up to 1.04 ns, 0.45 ns on
+average), 93 from 320 to 500 ns at the 2 ns largest step, 75 over the
+falling edge, 300 from 501 to 564 ns and 221 from 564 to 1000 ns. The trains
+placed about 1,200 of them. Half VDDL is crossed by the SUM-switch gate at
+23, 37 and 66 ns after the rising edge at fast_hot, tt and slow_cold, by
+D1_B at 66, 128 and 230 ns (ph1e follows within 3 ns), by D3_B and D2_B at
+73, 143 to 155 and 255 to 263 ns, and after the falling edge by D3_B, D2_B,
+the ph2 gates and D1_B between 508 and 575 ns. The 0.5 ns train covered ph1e
+at tt only.
+
+35. Step governors in place of breakpoint trains
+================================================
+
+Each attempt ran on the ten-period ramp deck at tt unless named:
+
+1. Governors whose windows were built on B-source nodes of their own (window
+   A 0.8 ns, window B 0.2 ns on D1_B), the 0.1 ns corners over the clock
+   edges, a 2 ns largest step: stopped with a time step too small at VREF at
+   9.50589 us, 5.9 ns after the falling edge of the last coarse period,
+   while the bench's COARSE control fell over 2 ns into the latches of
+   tresa_phase. A rerun that saved every node from 9.40 us stopped at the
+   same instant after steps of 0.07 to 0.27 ns, so this is again a slow edge
+   into a standard cell. The run also took 6.0 Newton iterations a point.
+2. The windows written as functions of time inside the governors' own
+   sources, and corners every 0.1 ns over each 2 ns control edge: finished,
+   19,552 points, 2.9 iterations a point.
+3. Clock-edge and control-edge corners alone: 13,467 points. Not taken, since
+   nothing held the step where ph1e rises.
+4. Window A at 1 ns, 2 ns largest step, whole ramp with presets at tt and
+   slow_cold: both finished, 1,534 and 1,587 points a period, figures within
+   0.0004 LSB of attempt 5.
+5. Window A opened 12 ns ahead of each edge and held to 620 ns, 4 ns largest
+   step (the deck now): ten-period deck 16,964 points at tt, 24 to 29% less
+   CPU than the trains side by side at the three corners. The coarse error
+   moved by at most 0.0006 LSB, and by 0.0076 LSB at reltol 1e-5. All
+   thirteen ramps finished with it (run record, section 4).
+
+Two more cuts were measured on the ten-period deck at tt and not taken,
+because no long run was counted with them: a three-phase governor in place
+of the pair (7% fewer iterations, the same figures) and a 10 ns largest
+step (4% fewer, fast_hot's coarse error moved by 0.003 LSB).
+
+A run of the ten-period deck of attempt 2 with ``rusage all`` spent 61.0 s
+of its 69.3 s of transient analysis loading the matrix, that is evaluating
+the devices, 4.2 s factoring and 1.6 s solving. So the cost of a time
+point is the devices' own: 228 of the ramp's 288 PSP devices are in
+tresa_drive, 180 of them in tresa_phase, whose three sg13g2_dlhq_1 latches
+alone hold 54.
+
+36. The model's output range and the planted model fault
+========================================================
+
+The model's OTA deck swept RAMP to 2.95 V, and the model held its
+input-error table beyond it, so a model ramp past the OTA's range went on
+rising. The deck now sweeps RAMP less SUM in 5 mV steps to VDDA less 0.2 V,
+and the range ends where the loop's incremental DC gain first falls below
+40 dB above 1.5 V. The model holds RAMP there. On the extracted core the
+range ends at 3.259 V at tt, 2.974 V at slow_cold and 3.534 V at fast_hot,
+427, 161 and 666 mV above the model's code 4095, so the clean ramp does not
+clip (model INL 0.293, 0.273 and 0.359 LSB).
+
+Two slips of C_int were tried, each in a copy with the core drawn and
+extracted again:
+
+1. Both plates typed 45.8 um for 64.8 um in the schematic and the drawing:
+   the wiring, placed for the larger plates, shorted SUM to RAMP, the
+   extraction refused the core and the build failed, which is no catch.
+2. The second plate left out of the schematic and the drawing: the
+   extraction matched, C_int was 6.32 pF and the fine step 1236 uV at tt,
+   and the model's ramp reached the output range at code 2394 and stayed
+   there. Model INL was 2096.5 LSB at tt, 2134.3 at slow_cold and 2041.4 at
+   fast_hot. This is the planted fault.
