@@ -36,10 +36,11 @@ which would carry the test does not exist yet, and the finding stands in
      - serious
      - R_h of about 30 kOhm in each hold, a class-AB OTA output of at least
        120 uA and a two-period dwell with the ramp parked.
-     - Rows fast_pass_error_tt and fast_pass_error (holds start at 0 V).
-       ``make fastpass-high`` starts from 2.7 V. fastpass prints sum_min_v
-       and sum_max_v. The whole-circuit runs do not finish yet (run record,
-       section 3).
+     - Rows fast_pass_error_tt and fast_pass_error (holds start at 0 V),
+       and the project's rows sum_above_ground (SUM above -0.1 V) and
+       lv_switch_rating on the fast pass at every corner. ``make
+       fastpass-high`` starts the holds at 2.7 V, as the VOUT levels it
+       prints at the start show (run record, section 4).
    * - equal-codes
      - Equal codes closed their gates together, so up to eight holds (40 pF)
        loaded the OTA at unity feedback and the phase margin fell to 15 to
@@ -96,12 +97,10 @@ which would carry the test does not exist yet, and the finding stands in
      - serious
      - Rows share benches, ten mismatch samples, faults aimed at short
        benches, and a budget of 4 s of CPU per period.
-     - The run record keeps the CPU per period of every long run of CI:
-       about 7 s for the ramp and 16 to 19 s for the fast pass on the
-       extracted core, over the 4 s budget. signoff starts the runs in the
-       order of the rows, so the model bench's fast passes start after the
-       thirteen ramps and end last. ``.ci/run`` prints its wall time, and
-       the run record gives it for the CI run of this state.
+     - The run record keeps the CPU and time points per period of every
+       long run of CI and the price of CI by bench. ``.ci/run`` prints its
+       wall time and the CPU of every process it ran. The budget of 4 s a
+       period was not reached (ci-price in section 4).
    * - precise-droop
      - Precise mode refreshes every 4.1 ms, so a hold droops about seven
        times its 600 us figure.
@@ -115,9 +114,10 @@ which would carry the test does not exist yet, and the finding stands in
      - minor
      - The model takes measured steps, reset level, gain and pedestal from
        block simulations at the same corner.
-     - Row model_match: the model bench measures the fine and coarse
-       steps, reset level, OTA error, hold tau and pedestal at the corner,
-       and compares the model's fast pass with the transistors'.
+     - Row model_match: the fastpass bench measures the fine and coarse
+       steps, reset level, OTA error and range, hold tau and pedestal at the
+       corner beside its whole-circuit run, and compares the model's fast
+       pass with the transistors'.
    * - hold-bcs
      - At the fast corner the hold is 4.5 pF, so 4 LSB of droop allows
        17.6 pA, not 19.5 pA.
@@ -204,14 +204,16 @@ the schematic unless they say extracted.
        the shaped edge, which ends 230 ns after the rising edge at
        slow_cold, and the steps deck stopped there (failure log, section 17).
      - serious
-     - One shared breakpoint source (benches/breakpoints.spice) covers 320 ns
-       after each rising edge and 64 ns after each falling one, every 2 ns,
-       in steps, ramp and fastpass. The ramp takes a largest step of 2 ns
-       and the fast pass 1.8 ns, each chosen by counted finishes (failure
-       log, section 30). The ramp adds breakpoints every 0.1 ns over each
-       clock edge and every 0.5 ns where ph1e rises at tt, where its stops
-       fell (failure log, section 33). All 16 long runs of CI finish, and
-       the model bench's three fast passes too.
+     - The steps deck keeps the shared breakpoint source
+       (benches/breakpoints.spice), every 2 ns for 320 ns after each rising
+       edge and 64 ns after each falling one. The long decks hold the step
+       small only where a slow edge enters a gate, whatever the corner: the
+       ramp by step governors over the windows where the phase generator
+       moves and a finer one while D1_B crosses its inverter's threshold
+       (failure log, section 35), the fast pass by probes that turn each
+       slow edge into breakpoints only while it is near its gate's
+       threshold (failure log, section 37). Every long run of CI finishes
+       (run record, section 4).
      - Each long run of CI, recorded in the run record as finished or not.
    * - rh-spread
      - rhigh spreads too far for R_h across corners.
@@ -231,17 +233,17 @@ the schematic unless they say extracted.
        CI take 8.5 h of CPU, and CI took 5372 s on 8 cores, set by the model
        bench's fast passes that start after the ramps (run record,
        section 4).
-     - Run record; .ci/run prints its wall time.
+     - Run record; .ci/run prints its wall time. Section 4 gives the price
+       of CI now.
    * - model-fault-cost
      - The model bench holds a transistor fast pass, so a fault on a model
        row reruns it at every corner.
      - minor
      - Aim the model fault at model_inl.
-     - The model fault is not built yet: no single slip found moves
-       model_inl past 4 LSB (failure log, sections 23 and 32). The model
-       bench ran for 36 minutes a corner in CI, so such a fault would take
-       CI from about 90 to about 126 minutes. ``.ci/run`` prints its wall
-       time.
+     - The model bench no longer holds a fast pass (one-run in section 4),
+       so its fault, C_int drawn with one of its two plates, reruns about
+       2 minutes of CPU a corner. It fails model_inl at every corner
+       (failure log, section 36).
    * - method-sensitivity
      - Trap and gear gave coarse errors 0.055 LSB apart on one deck.
      - minor
@@ -249,3 +251,102 @@ the schematic unless they say extracted.
        core at tt, gear and trap agree within 0.0003 LSB on the coarse error
        and 0.02 uV on the fine step.
      - Row steps_reltol (at most 0.05 LSB), every corner.
+
+4. Findings after the second landing
+====================================
+
+The second landing built the whole specification but the planted fault of
+the model. Its runs changed the plan in six places (C_int of units, one
+whole-circuit run per corner, CI's price, the model's output range, hold
+leakage and power), and one more reading of those changes gave the
+findings below. "Not built yet" marks a finding whose part is not designed
+yet, and its row stands in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 28 24
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - lock-figure
+     - With the model match printed by the fastpass bench, a row that
+       still read model.match_lsb would find no figure and fail.
+     - serious
+     - The specification's row model_match reads fastpass.model_match_lsb.
+       The fastpass bench is a command bench that runs the whole circuit
+       once per corner with the model's block decks beside it.
+     - signoff's lock check and row model_match in CI (run record,
+       section 4).
+   * - step-row
+     - With C_int of units the ratio is exact, but switch charge and
+       offset still leave +0.7% (tt) to +1.4% (fast_hot) on the fine step,
+       and the OTA's offset moves it by 0.33% per mV, so a 1% row fails.
+     - serious
+     - A fine-step row at 2%, and switch charge and offset cut towards
+       0.5%.
+     - Not built yet. C_int is still two large MIMs, and the extracted
+       fine step is 4.2 to 7.0% above 585.9 uV (steps bench, run record,
+       section 3).
+   * - ci-price
+     - 13 ramps of about 100 real periods and 3 fast passes at 8.3 and
+       17.0 s a period would take 4.7 h of CPU before any short bench.
+     - serious
+     - The ramp reaches its middle and top windows from presets of C_int
+       (109 periods for 161), and both long decks place small steps only
+       where a slow edge meets a gate (failure log, sections 34, 35 and
+       37), so the CPU per period of both long decks came down by @@RAMPCUT
+       (ramp) and @@FASTCUT (fast pass) against the CI run of commit
+       9fb2eff. The model bench no longer runs the fast pass.
+     - Run record, section 4: CPU and time points per period of every long
+       run of the CI run of commit @@COMMIT, and CI's price by bench.
+       @@CIPRICE
+   * - precise-droop
+     - 4 LSB over the 4.1 ms between precise refreshes on 4.5 pF is 2.6 pA
+       against 15.8 pA today, and a narrower PMOS alone cannot settle.
+     - serious
+     - A hold whose open gate puts no PMOS drain junction or gate-to-drain
+       stress on VOUT, shown first on a short hold deck, then a row.
+       hold_droop_low and hold_droop_high keep half of their limit as
+       margin.
+     - Not built yet. The datasheet states the precise-mode droop (24.6 LSB
+       at fast_hot, droop bench).
+   * - core-area
+     - 512 units at the input array's pitch with a dummy ring grow the
+       core's box to about 66,700 um2, past its 60,000 um2 row.
+     - minor
+     - The OTA and the decoupling move beside or under the arrays, and
+       C_int may take a tighter pitch with the same unit and straps.
+     - Not built yet, with C_int of units. core_area holds 25262 um2 today.
+   * - range-margin
+     - An OTA that just reaches 2.7 V at VDDA 3.0 V clips the model's last
+       codes once the step is 1% high.
+     - minor
+     - The model bench's OTA deck measures the output range, where the
+       loop's incremental DC gain falls below 40 dB, and the model clips
+       RAMP there. A project row on 50 mV of margin above code 4095 comes
+       with C_int of units.
+     - The row is not built yet. The range is printed as model.ramp_max_v:
+       3.259, 2.974 and 3.534 V at tt, slow_cold and fast_hot, 427, 161 and
+       666 mV above the model's code 4095 (failure log, section 36).
+   * - pm-view
+     - ota_loop judges phase margin on a schematic copy of tresa_core,
+       which does not see the extracted plates and trunks on SUM and RAMP.
+     - minor
+     - ota_loop simulates the extracted core, with the loop broken at a
+       port of the drawn cell.
+     - Not built yet. ota_loop still holds a schematic copy of the core.
+   * - preset-level
+     - A preset by voltage puts a window where the bench says, not where
+       the circuit's codes land (code 4000 lies 56 LSB above its nominal
+       level at fast_hot).
+     - minor
+     - Each preset repeats the same run's measured coarse step 29 times,
+       a period without gear and a real coarse step follow it, and the
+       preset current is an exact zero with no conductance in every other
+       period. ramp_post fails a run whose preset misses its level by more
+       than 1 LSB.
+     - ramp at every corner and sample. Beside the full 161-period ramp at
+       tt (run record, section 4).
