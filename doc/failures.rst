@@ -574,7 +574,13 @@ Each attempt ran on the ten-period ramp deck at tt unless named:
 Two more cuts were measured on the ten-period deck at tt and not taken,
 because no long run was counted with them: a three-phase governor in place
 of the pair (7% fewer iterations, the same figures) and a 10 ns largest
-step (4% fewer, fast_hot's coarse error moved by 0.003 LSB).
+step (4% fewer, fast_hot's coarse error moved by 0.003 LSB). Both
+together were then run on the whole ramp, five runs at a time: fast_hot,
+slow_cold and sample 2 finished with 27 to 32% less CPU than with the
+deck's step control and coarse errors within 0.003 LSB, but tt stopped at
+82.109 us and sample 1 at 64.111 us, each about 110 ns after a rising clock
+edge, where ph1e rises, with a time step too small at VREF. So the deck
+keeps the pair of governors and the 4 ns step.
 
 A run of the ten-period deck of attempt 2 with ``rusage all`` spent 61.0 s
 of its 69.3 s of transient analysis loading the matrix, that is evaluating
