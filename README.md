@@ -140,11 +140,13 @@ under `$PDK_ROOT` are those of the machine.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the cells, draws and extracts tresa_core, compiles the sequencer for ngspice's d_cosim, and runs the specification's fast pass on transistors at the typical corner, printing the five held levels (about 32 minutes) |
+| `make` | Netlists the cells, draws and extracts tresa_core, compiles the sequencer for ngspice's d_cosim, and runs the fastpass bench at the typical corner: the specification's fast pass on transistors, with the model's block decks and fast pass beside it, printing the five held levels (about 25 minutes) |
 | `make test` | Runs the unit tests of the post scripts, the Icarus test of the sequencer, and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs the Debian packages that the build calls, checks that the
-tools are there, runs `make test` and prints its own wall time. Two longer
+`.ci/run` installs the Debian packages that the build calls and the Python
+package matplotlib, which the plot test needs, checks that the tools are
+there, runs `make test` and prints its own wall time and the CPU time of
+everything it ran. Two longer
 runs are make targets whose results are kept in the run record:
 `make fastpass-high` (the fast pass from holds at 2.7 V) and
 `make fault-fastpass` (R_h typed ten times short, on a copy, which is meant
@@ -161,10 +163,9 @@ does not install, and CI does not make the pictures.
 
 `make datasheet-plots` draws the datasheet's curves into `doc/` from the
 folder of one sign-off run (`RUN=build/signoff/tresa` unless given), and
-`RUN_LABEL` names that run in the captions. Only
-this target needs the Python package matplotlib (`python3 -m pip install
-matplotlib`). A plot leaves out a corner whose files are missing, and the
-target fails if a plot has no corner at all.
+`RUN_LABEL` names that run in the captions. It needs the Python package
+matplotlib, which `.ci/run` installs. A plot leaves out a corner whose files
+are missing, and the target fails if a plot has no corner at all.
 
 ## 5. Sign-off
 
@@ -172,12 +173,19 @@ The project needs the sign-off command `signoff`, which is installed on this
 machine. It runs the benches at the corners of `signoff/tresa.limits.toml`
 and holds each figure to the specification. Only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in `signoff/pending`, with its reason. The list also names
-what is not built yet: the planted circuit fault that moves a figure of the
-model. The real-number model (`model/`) with its bench, the sequencer's
-reset test, its bench around the model, its OpenROAD flow and the planted
-fault of the logic are built. The drawn core has a configuration of its own,
-`signoff/tresa_core.toml`, with DRC, LVS and one row on the extracted core.
+failed is listed in `signoff/pending`, with its reason. Every row, cell and
+fault of the specification is built, and the list names only rows of the
+project's plan that are not built yet (design review, section 4). The
+drawn core has a configuration of its own, `signoff/tresa_core.toml`, with
+DRC, LVS and one row on the extracted core.
+
+The fastpass bench is a command bench (`scripts/fastpass_bench.py`). At
+each corner it runs the whole circuit once and, beside it, the model's four
+block decks one after another, so at most two ngspice runs are alive at
+once, and then the model's fast pass. It prints the fast pass figures and
+model_match_lsb. The model bench (`scripts/model_bench.py`) runs its own
+block decks and the model's 4096-step precise ramp. Neither bench reads
+what the other wrote.
 
 ## 6. Files
 
@@ -191,7 +199,7 @@ The sources are arranged as follows.
 | `rtl/` | The sequencer and its d_cosim wrapper |
 | `model/` | The real-number model, its fast-pass and ramp runs, and its typical parameters written by the model bench |
 | `flow/` | The OpenROAD flow's configuration, constraints and scripts for the sequencer |
-| `benches/` | ngspice decks, one for each bench of `signoff/tresa.toml`, and the shared breakpoint source of the long decks |
-| `scripts/` | Post scripts of the fastpass, ramp and steps benches, the model bench, the sequencer's flow run, the finger merge of the extracted core, the layout helpers, the top-level generator and the datasheet plots |
+| `benches/` | ngspice decks, one for each bench of `signoff/tresa.toml` and each block deck of the model, the breakpoint source of the step decks and the step control of the ramp |
+| `scripts/` | The fastpass and model command benches, post scripts of the ramp and steps benches, the sequencer's flow run, the finger merge of the extracted core, the layout helpers, the top-level generator and the datasheet plots |
 | `tests/` | Unit tests, test inputs in `tests/cases/`, the sequencer's Icarus test, planted faults |
 | `doc/` | Datasheet with its curves, design review, run record, failure log, the picture of the drawn core and the pictures of three schematics |
