@@ -6,11 +6,15 @@ TRESA fast pass: codes 0 644 1930 3213 4002 on channels 0 to 4
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
 .include $ROOT/netlist/tresa_drive.spice
-.include $ROOT/benches/breakpoints.spice
 .include $ROOT/netlist/tresa_demux.spice
 .include $ROOT/netlist/tresa_top.spice
 
+* Holds start at hold_start. RST_N is pulled low again for 3 us from
+* rst_pause_at, whose default lies past the end of the run.
 .param hold_start=0
+.param vdda_start={hold_start > 0 ? vdd : 0}
+.param rst_pause_at=1
+.csparam rst_pause_at={rst_pause_at}
 
 * ---------------------------------------------------------------------------
 * Supplies, reference and clock
@@ -18,9 +22,10 @@ TRESA fast pass: codes 0 644 1930 3213 4002 on channels 0 to 4
 
 * The run starts from a power-up: the latches of the phase generator and the
 * level shifters make the operating point ambiguous, so the supplies ramp in
-* 1 us from 0 V. The bias settles within 0.2 us of the ramp's end, and RST_N
-* is released 2 us later.
-vdda   vdda 0 pwl(0 0 1u {vdd})
+* 1 us from 0 V (VDDA starts high when the holds do, see the hold start).
+* The bias settles within 0.2 us of the ramp's end, and RST_N is released
+* 2 us later.
+vdda   vdda 0 pwl(0 {vdda_start} 1u {vdd})
 vddl   vddl 0 pwl(0 0 1u {vdd_logic})
 vvss   vss  0 0
 
@@ -30,7 +35,8 @@ rref   vref_s vref 1k
 * ph1 while CLK is high; the first edge after reset is the fall at 3.5 us
 vclk   clk_s 0 pulse(0 {vdd_logic} 0 2n 2n 498n 1u)
 rclk   clk_s clk 100
-vrst   rst_s 0 pwl(0 0 3.25u 0 3.252u {vdd_logic})
+vrst   rst_s 0 pwl(0 0 3.25u 0 3.252u {vdd_logic} {rst_pause_at} {vdd_logic} {rst_pause_at+2n} 0
++      {rst_pause_at+3u} 0 {rst_pause_at+3.002u} {vdd_logic})
 rrst   rst_s rst_n 1k
 
 * ---------------------------------------------------------------------------
@@ -166,36 +172,137 @@ xload5 vss vout5 vss vss sg13_hv_nmos w=1u l=1u
 xload6 vss vout6 vss vss sg13_hv_nmos w=1u l=1u
 xload7 vss vout7 vss vss sg13_hv_nmos w=1u l=1u
 
+* ---------------------------------------------------------------------------
+* Hold start
+* ---------------------------------------------------------------------------
+
+* With uic an .ic on VOUT alone is lost, because the kit's cap_cmim starts its
+* inner node (1, behind the 55 mOhm series resistor) at 0 V, so both nodes
+* are set. A hold above 0 V also needs VDDA up from the start, or the drain
+* junction of its gate PMOS into the VDDA well discharges it during the
+* supply ramp, and the select level shifters then start with their gates
+* open, as between two passes. Every term below is 0 V for hold_start=0.
 .ic v(vout0)={hold_start} v(vout1)={hold_start} v(vout2)={hold_start} v(vout3)={hold_start} v(vout4)={hold_start} v(vout5)={hold_start} v(vout6)={hold_start} v(vout7)={hold_start}
+.ic v(xtop.xdemux.xhold0.xch.1)={hold_start} v(xtop.xdemux.xhold1.xch.1)={hold_start}
+.ic v(xtop.xdemux.xhold2.xch.1)={hold_start} v(xtop.xdemux.xhold3.xch.1)={hold_start}
+.ic v(xtop.xdemux.xhold4.xch.1)={hold_start} v(xtop.xdemux.xhold5.xch.1)={hold_start}
+.ic v(xtop.xdemux.xhold6.xch.1)={hold_start} v(xtop.xdemux.xhold7.xch.1)={hold_start}
+.ic v(vdda)={vdda_start}
+.ic v(xtop.xdemux.xls0.lat_b)={vdda_start} v(xtop.xdemux.xls0.out_mid)={vdda_start} v(xtop.xdemux.gate0_b)={vdda_start}
+.ic v(xtop.xdemux.xls1.lat_b)={vdda_start} v(xtop.xdemux.xls1.out_mid)={vdda_start} v(xtop.xdemux.gate1_b)={vdda_start}
+.ic v(xtop.xdemux.xls2.lat_b)={vdda_start} v(xtop.xdemux.xls2.out_mid)={vdda_start} v(xtop.xdemux.gate2_b)={vdda_start}
+.ic v(xtop.xdemux.xls3.lat_b)={vdda_start} v(xtop.xdemux.xls3.out_mid)={vdda_start} v(xtop.xdemux.gate3_b)={vdda_start}
+.ic v(xtop.xdemux.xls4.lat_b)={vdda_start} v(xtop.xdemux.xls4.out_mid)={vdda_start} v(xtop.xdemux.gate4_b)={vdda_start}
+.ic v(xtop.xdemux.xls5.lat_b)={vdda_start} v(xtop.xdemux.xls5.out_mid)={vdda_start} v(xtop.xdemux.gate5_b)={vdda_start}
+.ic v(xtop.xdemux.xls6.lat_b)={vdda_start} v(xtop.xdemux.xls6.out_mid)={vdda_start} v(xtop.xdemux.gate6_b)={vdda_start}
+.ic v(xtop.xdemux.xls7.lat_b)={vdda_start} v(xtop.xdemux.xls7.out_mid)={vdda_start} v(xtop.xdemux.gate7_b)={vdda_start}
+
+* ---------------------------------------------------------------------------
+* Step control
+* ---------------------------------------------------------------------------
+
+* Method and tolerances: gear and reltol 1e-4 from the configuration, trtol 7
+* and a largest step of 1.8 ns. XSPICE would cut trtol to 1 because of the
+* sequencer's bridges, which triples the run time, so xtrtol sets it back.
+*
+* The kit's PSP devices are compiled models, and after a failed Newton
+* attempt ngspice retries them from the failed iterate, so a step that grows
+* along a slow edge and then carries a standard cell's input across its
+* threshold stops the run (failure log, sections 22 and 33). Each slow edge
+* into a gate therefore has a probe, a d_osc that runs fast only while its
+* node is near the gate's threshold. A dac_bridge that drives only a resistor
+* turns each probe edge into a breakpoint, so the step is held small there,
+* at every corner and in every kind of period, and is free to grow up to
+* the largest step elsewhere. The probes load nothing.
+*
+*   clk            the 2 ns clock edge into the clock buffers, 0.1 ns apart
+*                  from 0.3 to 0.7 VDDL
+*   d1_b d2_b d3_b the RC delays of tresa_phase (ph1e, the ph2 gates, ph1)
+*                  into their inverters, 1 ns apart from 0.4 to 0.6 VDDL
+*   f_p2hn c_p2hn  the hv inverters that sense the shaped SUM-switch edge,
+*                  which pass through their gain region in 5 to 25 ns, 1 ns
+*                  apart from 0.1 to 0.9 VDDL, and their outputs into the
+*                  gates after them (p2low, f_p2, c_p2), 0.25 ns apart from
+*                  0.3 to 0.7 VDDL, since they rise about three times faster
+*                  than the RC delays (1 ns there let c_p2 stop the pass from
+*                  holds at 2.7 V after steps of 0.3 ns)
+*
+* The probes start at 1.1 us, after the supply ramps, which would otherwise
+* hold every node of the phase generator in its band for a long time.
+vprobe  probe_ref 0 pwl(0 -10 1.1u -10 1.102u 0)
+aprobe_clk %vd(clk probe_ref)                          probe_clk osc_clock
+aprobe_d1  %vd(xtop.xdrive.xphase.d1_b probe_ref)      probe_d1  osc_delay
+aprobe_d2  %vd(xtop.xdrive.xphase.d2_b probe_ref)      probe_d2  osc_delay
+aprobe_d3  %vd(xtop.xdrive.xphase.d3_b probe_ref)      probe_d3  osc_delay
+aprobe_fs  %vd(xtop.xdrive.xphase.f_p2hn probe_ref)    probe_fs  osc_sense
+aprobe_cs  %vd(xtop.xdrive.xphase.c_p2hn probe_ref)    probe_cs  osc_sense
+aprobe_fg  %vd(xtop.xdrive.xphase.f_p2hn probe_ref)    probe_fg  osc_gate
+aprobe_cg  %vd(xtop.xdrive.xphase.c_p2hn probe_ref)    probe_cg  osc_gate
+.model osc_clock d_osc cntl_array=[-20 {0.25*vdd_logic} {0.3*vdd_logic} {0.7*vdd_logic} {0.75*vdd_logic} 20]
++      freq_array=[1e3 1e3 5e9 5e9 1e3 1e3] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+.model osc_delay d_osc cntl_array=[-20 {0.38*vdd_logic} {0.4*vdd_logic} {0.6*vdd_logic} {0.62*vdd_logic} 20]
++      freq_array=[1e3 1e3 5e8 5e8 1e3 1e3] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+.model osc_sense d_osc cntl_array=[-20 {0.05*vdd_logic} {0.1*vdd_logic} {0.9*vdd_logic} {0.95*vdd_logic} 20]
++      freq_array=[1e3 1e3 5e8 5e8 1e3 1e3] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+.model osc_gate d_osc cntl_array=[-20 {0.28*vdd_logic} {0.3*vdd_logic} {0.7*vdd_logic} {0.72*vdd_logic} 20]
++      freq_array=[1e3 1e3 2e9 2e9 1e3 1e3] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+
+* Each ramp of the bridge ends at the next edge of its probe
+abreak_clk [probe_clk] [break_clk] break_clock
+abreak     [probe_d1 probe_d2 probe_d3 probe_fs probe_cs] [break_d1 break_d2 break_d3 break_fs break_cs] break_gate
+abreak_fg  [probe_fg probe_cg] [break_fg break_cg] break_fast
+.model break_clock dac_bridge out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n
+.model break_fast  dac_bridge out_low=0 out_high=1 t_rise=0.25n t_fall=0.25n
+.model break_gate  dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+rbreak_clk break_clk 0 1meg
+rbreak_d1  break_d1  0 1meg
+rbreak_d2  break_d2  0 1meg
+rbreak_d3  break_d3  0 1meg
+rbreak_fs  break_fs  0 1meg
+rbreak_cs  break_cs  0 1meg
+rbreak_fg  break_fg  0 1meg
+rbreak_cg  break_cg  0 1meg
 
 * ---------------------------------------------------------------------------
 * Run and figures
 * ---------------------------------------------------------------------------
-
-* Method and tolerances: gear and reltol 1e-4 from the configuration, trtol 7,
-* a largest step of 1.8 ns, and breakpoints near the clock edges. 20 ns
-* stopped the run at tt where ph1e rose, and 2 ns at slow_cold (failure log,
-* sections 19 and 30). XSPICE would
-* cut trtol to 1 because of the sequencer's bridges, which triples the run
-* time, so xtrtol sets it back.
-xbp    0 step_breakpoints t0=0
 
 .control
 set num_threads=1
 set xtrtol=7
 save v(clk) v(rst_n) v(xtop.xdemux.gate4) v(xtop.rsth) v(xtop.sum) v(xtop.ramp) v(vdda) v(vddl) i(vdda) i(vddl)
 save v(xtop.xcore.xarray_f_top) v(xtop.xcore.xarray_c_top)
-save v(vout0) v(vout1) v(vout2) v(vout3) v(vout4) v(vref)
-tran 1.8n 118u 0 1.8n uic
+save v(vout0) v(vout1) v(vout2) v(vout3) v(vout4) v(vout5) v(vout6) v(vout7) v(vref)
+
+* A pause of RST_N moves the measured pass and the end of the run with it
+let t_release = 3.25e-6
+if rst_pause_at < 118e-6
+  let t_release = rst_pause_at + 3e-6
+end
+let t_stop = 118e-6 + ceil((t_release - 3.25e-6) / 1e-6) * 1e-6
+tran 1.8n $&t_stop 0 1.8n uic
 rusage trantime totiter traniter tranpoints
+
+* Holds where the pass starts, before its first dwell
+let t_start = t_release + 150e-9
+meas tran vout0_start_v find v(vout0) at=$&t_start
+meas tran vout1_start_v find v(vout1) at=$&t_start
+meas tran vout2_start_v find v(vout2) at=$&t_start
+meas tran vout3_start_v find v(vout3) at=$&t_start
+meas tran vout4_start_v find v(vout4) at=$&t_start
+meas tran vout5_start_v find v(vout5) at=$&t_start
+meas tran vout6_start_v find v(vout6) at=$&t_start
+meas tran vout7_start_v find v(vout7) at=$&t_start
 
 * Times on the switch gates, at half of their own swing
 meas tran vddl_v find v(vddl) at=3u
 meas tran vdda_v find v(vdda) at=3u
 let half_vddl = vddl_v / 2
 let half_vdda = vdda_v / 2
-meas tran t_first when v(clk)=half_vddl fall=1 td=3.3u
-meas tran t_end when v(xtop.xdemux.gate4)=half_vdda fall=1 td=4u
+let td_first = t_release + 50e-9
+let td_end = t_release + 750e-9
+meas tran t_first when v(clk)=half_vddl fall=1 td=$&td_first
+meas tran t_end when v(xtop.xdemux.gate4)=half_vdda fall=1 td=$&td_end
 let cycles = (t_end - t_first) / 1e-6
 print cycles
 
