@@ -12,7 +12,6 @@ TRESA fast pass: codes 0 644 1930 3213 4002 on channels 0 to 4
 * Holds start at hold_start. RST_N is pulled low again for 3 us from
 * rst_pause_at, whose default lies past the end of the run.
 .param hold_start=0
-.param vdda_start={hold_start > 0 ? vdd : 0}
 .param rst_pause_at=1
 .csparam rst_pause_at={rst_pause_at}
 
@@ -20,12 +19,12 @@ TRESA fast pass: codes 0 644 1930 3213 4002 on channels 0 to 4
 * Supplies, reference and clock
 * ---------------------------------------------------------------------------
 
-* The run starts from a power-up: the latches of the phase generator and the
-* level shifters make the operating point ambiguous, so the supplies ramp in
-* 1 us from 0 V (VDDA starts high when the holds do, see the hold start).
-* The bias settles within 0.2 us of the ramp's end, and RST_N is released
-* 2 us later.
-vdda   vdda 0 pwl(0 {vdda_start} 1u {vdd})
+* The run starts from a power-up of the logic: the latches of the phase
+* generator and the level shifters make the operating point ambiguous, so
+* VDDL and VREF ramp in 1 us from 0 V while VDDA is up from the start, as
+* with an on-chip regulator for VDDL (see the hold start). The bias settles
+* within 0.2 us of the ramp's end, and RST_N is released 2 us later.
+vdda   vdda 0 pwl(0 {vdd} 1u {vdd})
 vddl   vddl 0 pwl(0 0 1u {vdd_logic})
 vvss   vss  0 0
 
@@ -178,24 +177,26 @@ xload7 vss vout7 vss vss sg13_hv_nmos w=1u l=1u
 
 * With uic an .ic on VOUT alone is lost, because the kit's cap_cmim starts its
 * inner node (1, behind the 55 mOhm series resistor) at 0 V, so both nodes
-* are set. A hold above 0 V also needs VDDA up from the start, or the drain
-* junction of its gate PMOS into the VDDA well discharges it during the
-* supply ramp, and the select level shifters then start with their gates
-* open, as between two passes. Every term below is 0 V for hold_start=0.
+* are set. The holds keep that level only with VDDA up from the start, and
+* with the select level shifters started with their gates open, as between
+* two passes. A hold above 0 V is otherwise discharged through the drain
+* junction of its gate PMOS into the VDDA well during a VDDA ramp, and a
+* hold at 0 V is charged by the undefined level shifters during the ramp
+* (64 mV at tt and 341 mV at slow_cold), so neither would start where the
+* bench says.
 .ic v(vout0)={hold_start} v(vout1)={hold_start} v(vout2)={hold_start} v(vout3)={hold_start} v(vout4)={hold_start} v(vout5)={hold_start} v(vout6)={hold_start} v(vout7)={hold_start}
 .ic v(xtop.xdemux.xhold0.xch.1)={hold_start} v(xtop.xdemux.xhold1.xch.1)={hold_start}
 .ic v(xtop.xdemux.xhold2.xch.1)={hold_start} v(xtop.xdemux.xhold3.xch.1)={hold_start}
 .ic v(xtop.xdemux.xhold4.xch.1)={hold_start} v(xtop.xdemux.xhold5.xch.1)={hold_start}
 .ic v(xtop.xdemux.xhold6.xch.1)={hold_start} v(xtop.xdemux.xhold7.xch.1)={hold_start}
-.ic v(vdda)={vdda_start}
-.ic v(xtop.xdemux.xls0.lat_b)={vdda_start} v(xtop.xdemux.xls0.out_mid)={vdda_start} v(xtop.xdemux.gate0_b)={vdda_start}
-.ic v(xtop.xdemux.xls1.lat_b)={vdda_start} v(xtop.xdemux.xls1.out_mid)={vdda_start} v(xtop.xdemux.gate1_b)={vdda_start}
-.ic v(xtop.xdemux.xls2.lat_b)={vdda_start} v(xtop.xdemux.xls2.out_mid)={vdda_start} v(xtop.xdemux.gate2_b)={vdda_start}
-.ic v(xtop.xdemux.xls3.lat_b)={vdda_start} v(xtop.xdemux.xls3.out_mid)={vdda_start} v(xtop.xdemux.gate3_b)={vdda_start}
-.ic v(xtop.xdemux.xls4.lat_b)={vdda_start} v(xtop.xdemux.xls4.out_mid)={vdda_start} v(xtop.xdemux.gate4_b)={vdda_start}
-.ic v(xtop.xdemux.xls5.lat_b)={vdda_start} v(xtop.xdemux.xls5.out_mid)={vdda_start} v(xtop.xdemux.gate5_b)={vdda_start}
-.ic v(xtop.xdemux.xls6.lat_b)={vdda_start} v(xtop.xdemux.xls6.out_mid)={vdda_start} v(xtop.xdemux.gate6_b)={vdda_start}
-.ic v(xtop.xdemux.xls7.lat_b)={vdda_start} v(xtop.xdemux.xls7.out_mid)={vdda_start} v(xtop.xdemux.gate7_b)={vdda_start}
+.ic v(xtop.xdemux.xls0.lat_b)={vdd} v(xtop.xdemux.xls0.out_mid)={vdd} v(xtop.xdemux.gate0_b)={vdd}
+.ic v(xtop.xdemux.xls1.lat_b)={vdd} v(xtop.xdemux.xls1.out_mid)={vdd} v(xtop.xdemux.gate1_b)={vdd}
+.ic v(xtop.xdemux.xls2.lat_b)={vdd} v(xtop.xdemux.xls2.out_mid)={vdd} v(xtop.xdemux.gate2_b)={vdd}
+.ic v(xtop.xdemux.xls3.lat_b)={vdd} v(xtop.xdemux.xls3.out_mid)={vdd} v(xtop.xdemux.gate3_b)={vdd}
+.ic v(xtop.xdemux.xls4.lat_b)={vdd} v(xtop.xdemux.xls4.out_mid)={vdd} v(xtop.xdemux.gate4_b)={vdd}
+.ic v(xtop.xdemux.xls5.lat_b)={vdd} v(xtop.xdemux.xls5.out_mid)={vdd} v(xtop.xdemux.gate5_b)={vdd}
+.ic v(xtop.xdemux.xls6.lat_b)={vdd} v(xtop.xdemux.xls6.out_mid)={vdd} v(xtop.xdemux.gate6_b)={vdd}
+.ic v(xtop.xdemux.xls7.lat_b)={vdd} v(xtop.xdemux.xls7.out_mid)={vdd} v(xtop.xdemux.gate7_b)={vdd}
 
 * ---------------------------------------------------------------------------
 * Step control

@@ -612,3 +612,67 @@ extracted again:
    and the model's ramp reached the output range at code 2394 and stayed
    there. Model INL was 2096.5 LSB at tt, 2134.3 at slow_cold and 2041.4 at
    fast_hot. This is the planted fault.
+
+37. Probes in place of breakpoint trains in the fast pass
+=========================================================
+
+The fast pass deck with the 2 ns trains spent 1,462 accepted time points a
+period in periods 4 to 13 at tt: about 1,010 in the two trains, about 100
+at the clock edges and about 350 elsewhere. Three 21 us runs with the nodes
+of the phase generator saved placed its fast internal edges. The sense
+inverter's output rises 58, 109 to 115 and 205 to 212 ns after the rising
+edge at fast_hot, tt and slow_cold, ph1e 66 to 71, 125 to 131 and 231 to
+242 ns, and D2 and D3 79, 140 to 146 and 257 to 267 ns. After the falling
+edge D3 moves at 509 to 524 ns, D2 at 517 to 550 ns and D1 at 526 to
+577 ns, so the slow_cold D1 edge lay past the 564 ns train. Each attempt
+ran on a 14 us deck at tt unless named:
+
+1. Fixed windows over the three corners' edges still cover about 320 ns a
+   period, about 8% fewer points by count. Not run.
+2. Probes on the slow edges into gates, active from t = 0: 20,722 points,
+   only 3% fewer, because the probes ran through the whole supply ramp
+   (6,995 points in the first microsecond). Each probe is a d_osc that
+   runs fast only while its node is near its gate's threshold, and a
+   dac_bridge into a resistor turns its edges into breakpoints.
+3. Probes from 1.1 us: 14,425 points (33% fewer) and 29% fewer iterations.
+   The long runs at tt, slow_cold and fast_hot and the RST_N case
+   finished.
+4. The pass from holds at 2.7 V stopped at 61.1154 us with a time step too
+   small, and at the same instant and point count with every node saved
+   from 60.8 us. The stop is 115.4 ns after a rising edge of a coarse step.
+   The sense inverter's output c_p2hn rose at about 80 mV/ns through 0.55
+   VDDL, the NAND that drives the 64-finger bottom-switch gate fell from
+   1.04 to 0.75 V, and the steps were 0.04 to 0.37 ns between probe edges
+   1 ns apart. The sense output moves about three times faster than the RC
+   delays, so a second band at 0.25 ns from 0.3 to 0.7 VDDL was added on
+   f_p2hn and c_p2hn. With it the pass from 2.7 V finished, as did tt,
+   slow_cold and fast_hot (the deck now).
+
+Side by side on the 14 us deck, the deck now took 28% less CPU than the
+trains at tt (131.0 against 182.4 s) and 19% less at slow_cold (150.2
+against 186.3 s). At reltol 1e-5 the trains left each coarse step 1.7 uV
+short, and the probes were within about 0.2 uV a step after the first.
+
+38. The holds did not start where the bench said
+================================================
+
+With ``uic``, the fast pass deck's ``.ic`` on VOUT was lost at the kit's
+cap_cmim, whose inner node behind its 55 mOhm resistor starts at 0 V, so
+``make fastpass-high`` had started from 0 V. Each attempt ran on a 3.6 us
+deck at tt:
+
+1. ``.ic`` on VOUT and on the MIM's inner node: VOUT was 2.61 V at 1 ns,
+   2.03 V at 10 ns and 1.00 V from 0.5 us. The drain junction of the gate
+   PMOS into the VDDA well discharged the hold while VDDA ramped.
+2. VDDA up from t = 0 as well: VOUT fell to 0.287 V by 0.5 us. The select
+   level shifters, with VDDA up and VDDL low, latched both outputs high, so
+   the gate NMOS conducted into RAMP, and the run stopped at 1.00055 us.
+3. The select level shifters also started with their gates open: VOUT held
+   2.698 V from 1 ns to 3.4 us, and the whole pass finished.
+
+The start levels that the deck now prints showed that the holds did not
+start at 0 V either with the supplies ramped together: 64.5 mV at tt,
+341 mV at slow_cold and 0.32 mV at fast_hot, charged through the undefined
+level shifters during the ramp. The specification's fast pass starts from
+holds at 0 V, so every pass now starts as in attempt 3, with VDDA up and
+VDDL ramped.
