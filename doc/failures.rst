@@ -582,6 +582,11 @@ deck's step control and coarse errors within 0.003 LSB, but tt stopped at
 edge, where ph1e rises, with a time step too small at VREF. So the deck
 keeps the pair of governors and the 4 ns step.
 
+The same governors were tried once on the steps deck at tt, in place of its
+2 ns breakpoint train: 183 s of CPU for the run and its rerun at reltol
+1e-5 against 202 s, with the machine more heavily loaded, but the rerun's
+change grew from 0.0008 to 0.0076 LSB. The steps deck keeps its train.
+
 A run of the ten-period deck of attempt 2 with ``rusage all`` spent 61.0 s
 of its 69.3 s of transient analysis loading the matrix, that is evaluating
 the devices, 4.2 s factoring and 1.6 s solving. So the cost of a time
