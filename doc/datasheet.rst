@@ -462,7 +462,15 @@ in proportion to SUM at that level, with the unit-to-C_int ratio taken
 from the gear's measured step less the part by which SUM moved during it. Between events C_int loses the leakage into SUM, a closed gate
 settles its hold towards RAMP with the time constant of the hold deck, an
 opened gate adds the pedestal of the hold deck, and an open hold leaks
-with the current of the leakage deck at its level.
+with the current of the leakage deck at its level. RAMP never passes the
+OTA's output range, which the DC deck measures as the level above 1.5 V
+where the loop's incremental DC gain falls below 40 dB.
+
+The model's block decks run twice at each corner. The fastpass bench runs
+them beside the whole circuit and compares the model's fast pass with the
+transistors' (model_match). The model bench runs them again and then the
+model's 4096-step precise ramp (model_inl). Neither bench reads what the
+other wrote.
 
 The table below lists the block figures that set the model at each
 corner, from the model bench of the CI run of commit 0a1ee96.
@@ -612,10 +620,10 @@ each fault does and what catches it.
    * - Miller capacitor typed 2 um wide in place of 20 um
      - ota_phase_margin
      - Not caught, a listed miss: the margin rises to 88 to 105 deg
-   * - A slip that moves model_inl past 4 LSB
+   * - C_int drawn with one of its two plates, in the schematic and the
+       drawing alike
      - model_inl
-     - Not built: no single slip found reaches 4 LSB (failure log,
-       sections 23 and 32)
+     - Caught in the CI run of commit 4eda723: 2041 to 2134 LSB at every corner against at most 0.36 LSB clean
 
 10. Limitations
 ===============
@@ -629,7 +637,7 @@ verification.
   failed Newton attempt. Each long deck states the step control with which
   its runs of CI were counted to finish. A change of the circuit or of a
   deck can bring a stop back, so each change must be counted again
-  (failure log, sections 13, 22, 30 and 33).
+  (failure log, sections 13, 22, 30, 33, 35 and 37).
 - The fine step is 4 to 7% larger than 586 uV on the extracted core, so a
   code maps to a level above its nominal one, up to about 2.83 V at code
   4095 at tt. Errors are specified against the end-point line and do not
@@ -642,4 +650,3 @@ verification.
 - Only tresa_core is drawn. The hold, the demultiplexer, the drivers and
   the bias are schematics with estimated wire loads, and the sequencer's
   routed block is the flow's result, not yet placed in a top-level layout.
-- The planted fault that must move a figure of the model is not built.

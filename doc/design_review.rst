@@ -297,12 +297,12 @@ yet, and its row stands in ``signoff/pending`` until it is.
      - The ramp reaches its middle and top windows from presets of C_int
        (109 periods for 161), and both long decks place small steps only
        where a slow edge meets a gate (failure log, sections 34, 35 and
-       37), so the CPU per period of both long decks came down by @@RAMPCUT
-       (ramp) and @@FASTCUT (fast pass) against the CI run of commit
+       37), so the CPU per period of both long decks came down by 28% on average over the thirteen ramps (8.6 to 6.2 s)
+       (ramp) and 18% on average over the three corners (17.3 to 14.2 s) (fast pass) against the CI run of commit
        9fb2eff. The model bench no longer runs the fast pass.
      - Run record, section 4: CPU and time points per period of every long
-       run of the CI run of commit @@COMMIT, and CI's price by bench.
-       @@CIPRICE
+       run of the CI run of commit 4eda723, and CI's price by bench.
+       That CI run took 2619 s on 8 cores and 4.53 h of CPU, of which 3.82 h in the 16 long runs, so CI is within 45 minutes but not yet within 4 h of CPU, a row of signoff/pending.
    * - precise-droop
      - 4 LSB over the 4.1 ms between precise refreshes on 4.5 pF is 2.6 pA
        against 15.8 pA today, and a narrower PMOS alone cannot settle.
