@@ -140,95 +140,158 @@ schematic at tt.
 4. Long runs
 ============
 
-The ramp and fastpass decks run 161 and 118 clock periods, and the model
-bench runs the fastpass deck once more at each corner. Their step control
-is gear at reltol 1e-4 with the shared breakpoint source of
-``benches/breakpoints.spice`` and a largest step of 2 ns for the ramp and
-1.8 ns for the fast pass. The ramp adds a second breakpoint source, a
-corner every 0.1 ns over each clock edge and every 0.5 ns from 90 to 150 ns
-after each rising edge. Each was chosen by the runs that finish with it
-(failure log, sections 19, 20, 21, 30, 31 and 33). The table gives every
-long run of one ``.ci/run`` on a clean clone of commit 0a1ee96 (empty HOME,
-CI=true, 5372 s of wall time on 8 cores). Every run is on the extracted
-core. The time per period is ngspice's transient analysis time over the
-simulated periods, with every core busy for most of the run.
+The ramp runs 109 periods. It reaches its middle and top windows from
+presets of C_int that repeat the run's own coarse step 29 times, each
+followed by a period without gear and a real coarse step, and the preset
+current is an exact zero with no conductance outside its two periods. Its
+step control is gear at reltol 1e-4 with a largest step of 4 ns, corners
+every 0.1 ns over the clock and control edges, and step governors
+(``benches/ramp_steps.spice``) that hold the step near 1 ns in the first
+320 ns after each rising edge and 120 ns after each falling one, and near
+0.2 ns while D1_B falls through the threshold of its inverter (failure log,
+section 35). The fast pass runs 118 periods with gear at reltol 1e-4, a
+largest step of 1.8 ns and probes that turn each slow edge into a gate into
+breakpoints only while it is near the gate's threshold (failure log,
+section 37). ngspice counts rejected steps among its time points, about a
+quarter of them in the ramp.
+
+The changed ramp was run beside the full 161-period ramp of the CI run of
+commit 0a1ee96, by hand through ``signoff sim`` at commit 5f3dcf4 with five
+to eight runs sharing the machine. The table gives tt and the mismatch
+sample with the largest coarse error.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Finished
+     - Periods
+     - DNL
+     - Coarse errors, bottom and top
+     - Mean fine step
+     - Preset errors
+   * - tt, full ramp (CI of 0a1ee96)
+     - 161
+     - 0.0016 LSB
+     - -0.272, -0.277 LSB
+     - 618 uV
+     -
+   * - tt, with presets
+     - 109
+     - 0.0016 LSB
+     - -0.2721, -0.2773 LSB
+     - 617.95 uV
+     - -0.026, -0.056 LSB
+   * - sample 1, full ramp (CI of 0a1ee96)
+     - 161
+     - 0.0019 LSB
+     - -0.774 LSB (worse of the two)
+     -
+     -
+   * - sample 1, with presets
+     - 109
+     - 0.0018 LSB
+     - -0.7697, -0.7737 LSB
+     - 635.6 uV
+     - -0.017, -0.025 LSB
+
+The CPU per period was compared on ten-period decks run side by side at the
+same moment, since a long run's CPU per period moves with the load of the
+machine. Against the step control of commit 1cdbc8c, the ramp's deck took
+24% less CPU at tt (64.9 against 85.2 s), 29% less at slow_cold and 19%
+less at fast_hot, and 24% fewer Newton iterations. The fast pass's 14 us
+deck took 28% less at tt (131.0 against 182.4 s) and 19% less at slow_cold
+(150.2 against 186.3 s), with 30% and 22% fewer time points.
+
+The table gives every long run of one ``.ci/run`` on a clean clone of
+commit 4eda723 (empty HOME, CI=true, 8 cores), on the extracted core. Every
+run finished. CPU per period is ngspice's transient analysis time over the
+simulated periods (109 and 118), with every core busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
      - CPU per period
+     - Time points per period
      - VREF range
      - Figures
    * - ramp, tt
-     - yes
-     - 8.7 s
+     - 6.58 s
+     - 1,439
      - 0.289 to 0.312 V
      - DNL 0.0016 LSB, coarse errors -0.272 and -0.277 LSB
    * - ramp, slow_cold
-     - yes
-     - 9.0 s
+     - 6.84 s
+     - 1,483
      - 0.289 to 0.310 V
      - DNL 0.021 LSB, coarse errors -0.116 and -0.133 LSB
    * - ramp, fast_hot
-     - yes
-     - 8.3 s
+     - 6.18 s
+     - 1,411
      - 0.287 to 0.314 V
-     - DNL 0.0005 LSB, coarse errors -0.490 and -0.490 LSB
+     - DNL 0.0005 LSB, coarse errors -0.489 and -0.490 LSB
    * - ramp, samples 1 to 10
-     - yes
-     - 8.3 to 9.1 s
+     - 5.76 to 6.73 s
+     - 1,424 to 1,447
      - 0.289 to 0.313 V
-     - DNL at most 0.0019 LSB, coarse errors -0.77, -0.40, -0.61, -0.53,
-       -0.67, -0.49, -0.76, -0.64, -0.34 and -0.37 LSB (worst of each pair)
+     - DNL at most 0.0019 LSB, worse coarse error of each -0.774, -0.405, -0.608, -0.529, -0.671, -0.490, -0.762, -0.639, -0.337 and -0.366 LSB
    * - fastpass, tt
-     - yes
-     - 17.4 s
+     - 13.80 s
+     - 1,348
      - 0.289 to 0.312 V
-     - worst error 0.374 LSB, 112.5 cycles, 168 uW, last gate open 1000.6 ns
-       before the reset, SUM 0.065 to 1.79 V, lv top plates at most 0.44 V
+     - worst error 0.381 LSB, 112.5 cycles, 168 uW, 1000.6 ns, SUM 0.061 to 1.789 V, lv 0.442 V, holds at 0.2 mV at the start, model match 0.394 LSB
    * - fastpass, slow_cold
-     - yes
-     - 17.6 s
+     - 16.24 s
+     - 1,621
      - 0.290 to 0.310 V
-     - worst error 0.431 LSB, 112.5 cycles, 109 uW, 1000.6 ns, SUM 0.092 to
-       1.63 V, lv top plates at most 0.48 V
+     - worst error 0.432 LSB, 112.5 cycles, 109 uW, 1000.6 ns, SUM 0.068 to 1.625 V, lv 0.483 V, model match 0.229 LSB
    * - fastpass, fast_hot
-     - yes
-     - 17.0 s
-     - 0.287 to 0.314 V
-     - worst error 0.171 LSB, 112.5 cycles, 275 uW, 1000.6 ns, SUM 0.052 to
-       1.78 V, lv top plates at most 0.43 V
-   * - model bench's fast pass, three corners
-     - yes
-     - 17.1 to 18.2 s
-     - as fastpass
-     - the same held levels as the fastpass bench, within the same deck
+     - 12.49 s
+     - 1,219
+     - 0.286 to 0.314 V
+     - worst error 0.180 LSB, 112.5 cycles, 275 uW, 1000.6 ns, SUM 0.051 to 1.785 V, lv 0.431 V, model match 0.605 LSB
 
-So all 16 long runs of the rows finished, and the model bench's three fast
-passes too. The fast pass figures equal those of the CI run of commit
-7e11cf2, whose decks were the same, and the ramp's coarse errors moved by
-at most 0.01 LSB with its second breakpoint source. The highest SUM of
-1.79 V falls in the reset after code 4002, where the hv SUM switches carry
-it.
+Against the CI run of commit 9fb2eff (8.3 to 9.1 s and about 2,160 points a
+period for the ramp, 17.0 to 17.6 s and about 1,710 points for the fast
+pass), the ramp's CPU per period came down by 28% on average and the fast
+pass's by 18%.
 
-The schedule sets the wall time more than the CPU does. signoff starts the
-runs in the order of the rows, eight at a time: the three fast passes, the
-short benches, the thirteen ramps, then droop and the model bench, whose
-fast passes start about 45 minutes in and end last. The long runs alone
-took 8.5 h of transient analysis (5.0 h for the ramps, 3.4 h for the six
-fast passes). The CI run of commit 7e11cf2, with the ramp's single
-breakpoint source and two of its samples stopped early, took 4897 s.
-In this run the model bench ran from 45 to 81 minutes and the faults to
-82 minutes, so CI takes about 90 minutes on 8 cores, past the 60 minutes
-aimed at. The model bench's three fast passes, which the order of the rows
-starts only after the ramps, set that time.
+The price of that CI run by bench follows. It took 2619 s of wall time and
+16,298 s (4.53 h) of CPU, as ``times`` in ``.ci/run`` reports it. The
+long-run figures are ngspice's transient analysis times from the logs,
+and the rest is the remainder of the total (short benches at three corners,
+the model's block decks in both command benches, the three faults, DRC,
+LVS, extraction, the flow and the unit tests), not split further.
 
-The fast pass from holds at 2.7 V (``make fastpass-high``, tt) finished with
-a worst error of 0.37 LSB, 111.5 cycles (before the reset synchroniser),
-SUM from 0.065 to 1.79 V and at most 0.44 V on the top plates that the lv
-switches see.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU
+   * - ramp
+     - 13
+     - 8,749 s (2.43 h)
+   * - fastpass, whole circuit
+     - 3
+     - 5,017 s (1.39 h)
+   * - everything else
+     -
+     - 2,532 s (0.70 h)
+
+So CI is within 45 minutes on 8 cores but not within 4 h of CPU, and it
+stays in ``signoff/pending`` as ci_cpu. On a machine of 2 cores it would
+take about 2.3 h.
+
+Two runs outside CI used the deck of the fast pass as it stands. The pass
+with RST_N held low for 3 us from 50.2 us, then released (``--at
+rst_pause_at=50.2e-6``, tt), finished: 14.4 s a period over 168 periods,
+worst error 0.391 LSB, 112.5 cycles from the second release. The pass from
+holds at 2.7 V (``make fastpass-high``, tt) was run by hand through signoff
+sim at commit 2124201, whose deck starts that pass exactly as the deck
+now does: every VOUT printed 2.698 V at the start, worst error 0.374 LSB,
+112.5 cycles, 166.9 uW, SUM 0.111 to 1.789 V, lv 0.442 V, 13.1 s a period.
+``make fastpass-high`` itself was not rerun after the last change.
 
 5. Crossings
 ============
@@ -363,7 +426,8 @@ flip as a difference, and row switch_gap holds them at every corner.
 
 Each fault is a patch that signoff applies to a copy. The first three are
 ``[[fault]]`` entries, and their results come from the faults checks of the
-CI run of commit 0a1ee96.
+CI run of commit 0a1ee96, which the CI run of commit 4eda723 repeated with
+the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -393,8 +457,10 @@ CI run of commit 0a1ee96.
      - not caught: 88 to 105 deg against 76 to 82 deg clean. A listed miss,
        not a [[fault]] (failure log, section 18)
 
-No fault yet moves a figure of the model past its limit (failure log,
-sections 23 and 32).
+The planted fault of the model, C_int drawn with one of its two plates
+(``tests/faults/cint_one_plate.patch``), fails model_inl in the faults
+check of the CI run of commit 4eda723 with 2041 to 2134 LSB at every
+corner, against at most 0.36 LSB clean.
 
 7. Not run
 ==========
