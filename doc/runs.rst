@@ -426,8 +426,9 @@ flip as a difference, and row switch_gap holds them at every corner.
 
 Each fault is a patch that signoff applies to a copy. The first three are
 ``[[fault]]`` entries, and their results come from the faults checks of the
-CI run of commit 0a1ee96, which the CI run of commit 4eda723 repeated with
-the same figures.
+CI run of commit 0a1ee96. In the CI run of commit 4eda723 the hold and gear
+faults gave 35.5 LSB and 6 failures again, and the layout fault failed
+LVS again.
 
 .. list-table::
    :header-rows: 1

@@ -30,7 +30,7 @@ clock and a 0.3 V reference.
 Every block is on transistors of the kit, and tresa_core is drawn, passes
 DRC and LVS, and is simulated from its extraction wherever a bench holds it.
 The table gives each row of the specification with its figure at the worst
-corner of the CI run of commit 0a1ee96 (`.ci/run` on a clean clone, run
+corner of the CI run of commit 4eda723 (`.ci/run` on a clean clone, run
 record section 4), its margin and its view: extracted means tresa_core from
 its layout with the other blocks as schematic. Every long run of that CI
 run finished, and every row is met. The datasheet (`doc/datasheet.rst`)
@@ -38,8 +38,8 @@ gives every corner.
 
 | Row | Limit | Worst figure | Corner | Margin | View | Status |
 |---|---|---|---|---|---|---|
-| fast_pass_error_tt | 3 LSB | 0.374 LSB | tt | 2.63 LSB | extracted | met |
-| fast_pass_error | 3 LSB | 0.431 LSB | slow_cold | 2.57 LSB | extracted | met |
+| fast_pass_error_tt | 3 LSB | 0.381 LSB | tt | 2.62 LSB | extracted | met |
+| fast_pass_error | 3 LSB | 0.432 LSB | slow_cold | 2.57 LSB | extracted | met |
 | fast_pass_cycles | 120 cycles | 112.5 cycles | every corner | 7.5 cycles | extracted | met |
 | power | 600 uW | 168 uW | tt | 432 uW | extracted | met |
 | ota_phase_margin | 55 deg | 74.8 deg | slow_cold | 19.8 deg | schematic | met |
@@ -50,9 +50,9 @@ gives every corner.
 | coarse_step_mismatch | 1 LSB | -0.774 LSB | tt, 10 samples | 0.23 LSB | extracted | met |
 | hold_droop_low | 4 LSB | 3.62 LSB | fast_hot | 0.38 LSB | schematic | met |
 | hold_droop_high | 4 LSB | 0.48 LSB | fast_hot | 3.52 LSB | schematic | met |
-| model_match | 1 LSB | 0.702 LSB | fast_hot | 0.30 LSB | model against extracted | met |
-| model_inl | 4 LSB | 0.360 LSB | fast_hot | 3.64 LSB | model | met |
-| model_inl_stretch (stretch) | 2 LSB | 0.360 LSB | fast_hot | 1.64 LSB | model | met |
+| model_match | 1 LSB | 0.605 LSB | fast_hot | 0.40 LSB | model against extracted | met |
+| model_inl | 4 LSB | 0.359 LSB | fast_hot | 3.64 LSB | model | met |
+| model_inl_stretch (stretch) | 2 LSB | 0.359 LSB | fast_hot | 1.64 LSB | model | met |
 | noise_stretch (stretch) | 150 uV | 107 uV, an estimate | tt | 43 uV | extracted | met |
 | seq_fast_cycles | 600 cycles | 585 cycles | | 15 cycles | RTL around the model | met |
 | seq_precise_cycles | 4200 cycles | 4120 cycles | | 80 cycles | RTL around the model | met |
@@ -67,6 +67,8 @@ both gears at every corner.
 
 | Row | Limit | Worst figure | Corner | View | Status |
 |---|---|---|---|---|---|
+| sum_above_ground | at least -0.1 V | 0.051 V | fast_hot | extracted | met |
+| lv_switch_rating | at most 1.32 V | 0.483 V | slow_cold | extracted | met |
 | gate_open_before_reset | at least 100 ns | 1000.6 ns | every corner | extracted | met |
 | sum_settled_at_turn_off | within 1 mV | -0.21 mV | fast_hot | extracted | met |
 | vref_settled_at_turn_off | within 1 mV | -0.001 mV | tt | extracted | met |
@@ -80,10 +82,10 @@ both gears at every corner.
 tresa_core passes DRC and LVS (`signoff run signoff/tresa_core.toml`, SIGNOFF
 PASS). The planted circuit fault (the hold PMOS typed ten times wide) fails
 hold_droop_low, the planted logic fault (the gear rule typed ">" for ">=")
-fails seq_bench_failures, and the planted layout fault (the fine unit's
-straps left off) fails LVS. The planted fault that must move a figure of
-the model is not built yet: no single slip found moves model_inl past its
-limit, and it is the one item of `signoff/pending`.
+fails seq_bench_failures, the planted layout fault (the fine unit's
+straps left off) fails LVS, and the planted fault of the model (C_int drawn
+with one of its two plates) fails model_inl with 2041 to 2134 LSB at every
+corner.
 
 ## 2. Pins
 
@@ -151,9 +153,10 @@ runs are make targets whose results are kept in the run record:
 `make fastpass-high` (the fast pass from holds at 2.7 V) and
 `make fault-fastpass` (R_h typed ten times short, on a copy, which is meant
 to make fast_pass_error_tt fail, and is a listed miss: its worst error was
-0.52 LSB). The CI run took 5372 s on 8 cores (run record, section 4). Its
-long runs alone take 8.5 h of CPU, so on a machine of 2 cores it could not
-finish within CI's two hours.
+0.52 LSB, with the deck of an earlier commit). The CI run of commit 4eda723
+took 2619 s on 8 cores and 4.53 h of CPU, 3.82 h of it in the 16 long runs
+(run record, section 4), so on a machine of 2 cores it would take about
+2.3 h, past CI's two hours. The CPU stands in `signoff/pending`.
 
 `make schematic-png` prints the schematics of tresa_ota, tresa_hold and
 tresa_phase to `doc/sch_tresa_ota.png`, `doc/sch_tresa_hold.png` and
