@@ -329,8 +329,9 @@ yet, and its row stands in ``signoff/pending`` until it is.
        RAMP there. A project row on 50 mV of margin above code 4095 comes
        with C_int of units.
      - The row is not built yet. The range is printed as model.ramp_max_v:
-       3.259, 2.974 and 3.534 V at tt, slow_cold and fast_hot, 427, 161 and
-       666 mV above the model's code 4095 (failure log, section 36).
+       3.259, 2.974 and 3.534 V at tt, slow_cold and fast_hot on the
+       extracted core in the CI run of commit 4eda723, 427, 161 and 666 mV
+       above the model's code 4095 (failure log, section 36).
    * - pm-view
      - ota_loop judges phase margin on a schematic copy of tresa_core,
        which does not see the extracted plates and trunks on SUM and RAMP.

@@ -230,11 +230,56 @@ simulated periods (109 and 118), with every core busy.
      - 1,411
      - 0.287 to 0.314 V
      - DNL 0.0005 LSB, coarse errors -0.489 and -0.490 LSB
-   * - ramp, samples 1 to 10
-     - 5.76 to 6.73 s
-     - 1,424 to 1,447
+   * - ramp, sample 1
+     - 6.60 s
+     - 1,436
      - 0.289 to 0.313 V
-     - DNL at most 0.0019 LSB, worse coarse error of each -0.774, -0.405, -0.608, -0.529, -0.671, -0.490, -0.762, -0.639, -0.337 and -0.366 LSB
+     - DNL 0.0018 LSB, coarse errors -0.770, -0.774 LSB
+   * - ramp, sample 2
+     - 6.73 s
+     - 1,440
+     - 0.289 to 0.313 V
+     - DNL 0.0018 LSB, coarse errors -0.398, -0.405 LSB
+   * - ramp, sample 3
+     - 6.07 s
+     - 1,435
+     - 0.289 to 0.313 V
+     - DNL 0.0016 LSB, coarse errors -0.604, -0.608 LSB
+   * - ramp, sample 4
+     - 6.00 s
+     - 1,428
+     - 0.289 to 0.313 V
+     - DNL 0.0016 LSB, coarse errors -0.523, -0.529 LSB
+   * - ramp, sample 5
+     - 6.00 s
+     - 1,441
+     - 0.289 to 0.313 V
+     - DNL 0.0018 LSB, coarse errors -0.666, -0.671 LSB
+   * - ramp, sample 6
+     - 6.08 s
+     - 1,442
+     - 0.289 to 0.313 V
+     - DNL 0.0017 LSB, coarse errors -0.487, -0.490 LSB
+   * - ramp, sample 7
+     - 5.84 s
+     - 1,424
+     - 0.289 to 0.313 V
+     - DNL 0.0016 LSB, coarse errors -0.758, -0.762 LSB
+   * - ramp, sample 8
+     - 5.79 s
+     - 1,447
+     - 0.289 to 0.313 V
+     - DNL 0.0016 LSB, coarse errors -0.637, -0.639 LSB
+   * - ramp, sample 9
+     - 5.77 s
+     - 1,432
+     - 0.289 to 0.313 V
+     - DNL 0.0019 LSB, coarse errors -0.333, -0.337 LSB
+   * - ramp, sample 10
+     - 5.76 s
+     - 1,436
+     - 0.289 to 0.313 V
+     - DNL 0.0017 LSB, coarse errors -0.362, -0.366 LSB
    * - fastpass, tt
      - 13.80 s
      - 1,348
