@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# symbols of the hand-written cells that schematics place
+XSCHEMLIB := append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 HANDCELLS := $(basename $(notdir $(wildcard cells/*.spice)))
 NETLISTS := $(CELLS:%=build/spice/%.spice) $(HANDCELLS:%=build/spice/%.spice)
@@ -21,9 +23,10 @@ rtl: $(COSIM)
 build/spice/%.spice: cells/%.sch
 	@mkdir -p build/spice $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; $(XSCHEMLIB)' \
 	  -o build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol was not found"; rm -f $@; exit 1; }
 
 # leaf cells written by hand in SPICE
 build/spice/%.spice: cells/%.spice
@@ -137,7 +140,7 @@ doc/sch_%.png: cells/%.sch
 	rm -f $@
 	PDK=ihp-sg13g2 xvfb-run -a -s '-screen 0 1600x1200x24' \
 	  xschem --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0; $(XSCHEMLIB)' \
 	  --command 'xschem zoom_full; xschem print png $@ 1200 800; exit' $<
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 

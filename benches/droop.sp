@@ -16,19 +16,19 @@ XSEL sel_n sel vddl 0 sg13g2_inv_1
 * ---- low hold: parked at 0.3 V, ramp then goes to 2.7 V ----
 VRLOW ramp_low_src 0 PWL(0 0.3 2500n 0.3 2510n 2.7)
 RRLOW ramp_low_src ramp_low 1k
-XLSLOW sel_n g_low gb_low vddl vdda 0 tresa_ls
+XGLOW sel_n vddl 0 g_low gb_low vddl vdda 0 tresa_gate
 XHLOW ramp_low vout_low g_low gb_low vdda 0 tresa_hold
 
 * ---- high hold: parked at 2.7 V, ramp then goes to 0.3 V ----
 VRHIGH ramp_high_src 0 PWL(0 2.7 2500n 2.7 2510n 0.3)
 RRHIGH ramp_high_src ramp_high 1k
-XLSHIGH sel_n g_high gb_high vddl vdda 0 tresa_ls
+XGHIGH sel_n vddl 0 g_high gb_high vddl vdda 0 tresa_gate
 XHHIGH ramp_high vout_high g_high gb_high vdda 0 tresa_hold
 
 * ---- middle hold: pedestal only ----
 VRMID ramp_mid_src 0 1.5
 RRMID ramp_mid_src ramp_mid 1k
-XLSMID sel_n g_mid gb_mid vddl vdda 0 tresa_ls
+XGMID sel_n vddl 0 g_mid gb_mid vddl vdda 0 tresa_gate
 XHMID ramp_mid vout_mid g_mid gb_mid vdda 0 tresa_hold
 
 * ---- worst starts: each hold begins at the far end ----

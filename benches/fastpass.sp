@@ -178,7 +178,7 @@ xload7 vss vout7 vss vss sg13_hv_nmos w=1u l=1u
 * With uic an .ic on VOUT alone is lost, because the kit's cap_cmim starts its
 * inner node (1, behind the 55 mOhm series resistor) at 0 V, so both nodes
 * are set. The holds keep that level only with VDDA up from the start, and
-* with the select level shifters started with their gates open, as between
+* with the gate drivers started with their gates open, as between
 * two passes. A hold above 0 V is otherwise discharged through the drain
 * junction of its gate PMOS into the VDDA well during a VDDA ramp, and a
 * hold at 0 V is charged by the undefined level shifters during the ramp
@@ -189,14 +189,14 @@ xload7 vss vout7 vss vss sg13_hv_nmos w=1u l=1u
 .ic v(xtop.xdemux.xhold2.xch.1)={hold_start} v(xtop.xdemux.xhold3.xch.1)={hold_start}
 .ic v(xtop.xdemux.xhold4.xch.1)={hold_start} v(xtop.xdemux.xhold5.xch.1)={hold_start}
 .ic v(xtop.xdemux.xhold6.xch.1)={hold_start} v(xtop.xdemux.xhold7.xch.1)={hold_start}
-.ic v(xtop.xdemux.xls0.lat_b)={vdd} v(xtop.xdemux.xls0.out_mid)={vdd} v(xtop.xdemux.gate0_b)={vdd}
-.ic v(xtop.xdemux.xls1.lat_b)={vdd} v(xtop.xdemux.xls1.out_mid)={vdd} v(xtop.xdemux.gate1_b)={vdd}
-.ic v(xtop.xdemux.xls2.lat_b)={vdd} v(xtop.xdemux.xls2.out_mid)={vdd} v(xtop.xdemux.gate2_b)={vdd}
-.ic v(xtop.xdemux.xls3.lat_b)={vdd} v(xtop.xdemux.xls3.out_mid)={vdd} v(xtop.xdemux.gate3_b)={vdd}
-.ic v(xtop.xdemux.xls4.lat_b)={vdd} v(xtop.xdemux.xls4.out_mid)={vdd} v(xtop.xdemux.gate4_b)={vdd}
-.ic v(xtop.xdemux.xls5.lat_b)={vdd} v(xtop.xdemux.xls5.out_mid)={vdd} v(xtop.xdemux.gate5_b)={vdd}
-.ic v(xtop.xdemux.xls6.lat_b)={vdd} v(xtop.xdemux.xls6.out_mid)={vdd} v(xtop.xdemux.gate6_b)={vdd}
-.ic v(xtop.xdemux.xls7.lat_b)={vdd} v(xtop.xdemux.xls7.out_mid)={vdd} v(xtop.xdemux.gate7_b)={vdd}
+.ic v(xtop.xdemux.xgate0.lat_b)={vdd} v(xtop.xdemux.gate0_b)={vdd}
+.ic v(xtop.xdemux.xgate1.lat_b)={vdd} v(xtop.xdemux.gate1_b)={vdd}
+.ic v(xtop.xdemux.xgate2.lat_b)={vdd} v(xtop.xdemux.gate2_b)={vdd}
+.ic v(xtop.xdemux.xgate3.lat_b)={vdd} v(xtop.xdemux.gate3_b)={vdd}
+.ic v(xtop.xdemux.xgate4.lat_b)={vdd} v(xtop.xdemux.gate4_b)={vdd}
+.ic v(xtop.xdemux.xgate5.lat_b)={vdd} v(xtop.xdemux.gate5_b)={vdd}
+.ic v(xtop.xdemux.xgate6.lat_b)={vdd} v(xtop.xdemux.gate6_b)={vdd}
+.ic v(xtop.xdemux.xgate7.lat_b)={vdd} v(xtop.xdemux.gate7_b)={vdd}
 
 * ---------------------------------------------------------------------------
 * Step control

@@ -1,6 +1,6 @@
-* ls_delay: level shifter delay into a coarse gear load
+* ls_delay: level shifter delay into a coarse gear's edge shaper
 * ---------------------------------------------------------------------------
-* ls_delay.sp          Level shifter delay into a gear's gates
+* ls_delay.sp          Level shifter delay into a coarse edge shaper
 * ---------------------------------------------------------------------------
 
 * ---- supplies ----
@@ -13,21 +13,25 @@ RCLK clk_src clk 100
 XDRV in clk vddl 0 sg13g2_inv_1
 
 * ---- device under test ----
-XLS in out outb vddl vdda 0 tresa_ls
+XLS in out vddl vdda 0 tresa_ls
 
 * ---- loads ----
-* OUT drives the SUM switches of a coarse gear, 64 hv gates of 0.5u x 0.45u.
+* OUT drives the edge shaper of the coarse SUM switches, which drives the
+* 64 hv gates of 0.15u x 0.45u, the sense inverter of tresa_phase and the
+* wire of that line.
+XEDGE  out p2h vdda 0 tresa_edge
 VSW    sw 0 0.3
-XGATES sw out sw 0 sg13_hv_nmos w=32u l=0.45u ng=64
-XSENSE 0 outb 0 0 sg13_hv_nmos w=2u l=0.45u ng=1
+XGATES sw p2h sw 0 sg13_hv_nmos w=9.6u l=0.45u ng=64
+XSENSEN 0 p2h 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+XSENSEP vddl p2h vddl vddl sg13_hv_pmos w=2u l=0.4u ng=1
 
 * ---- estimated wire loads ----
-CWIRE  out  0 65f
-CWIREB outb 0 20f
+CWIRE  out 0 5f
+CWIREP p2h 0 20f
 
 .control
 set num_threads=1
-save in out outb vdda vddl i(VDDA)
+save in out p2h vdda vddl i(VDDA)
 tran 20p 2100n
 
 * ---- levels from the supplies ----
@@ -43,8 +47,6 @@ meas tran t_in_fall   when v(in)=half_l   fall=1
 meas tran t_in_rise   when v(in)=half_l   rise=1
 meas tran t_out_fall  when v(out)=half_a  fall=1
 meas tran t_out_rise  when v(out)=half_a  rise=1
-meas tran t_outb_rise when v(outb)=half_a rise=1
-meas tran t_outb_fall when v(outb)=half_a fall=1
 meas tran rise10      when v(out)=low_a   rise=1
 meas tran rise90      when v(out)=high_a  rise=1
 meas tran fall90      when v(out)=high_a  fall=1
@@ -53,14 +55,12 @@ let ls_rise_delay_ns  = (t_out_rise - t_in_rise) * 1e9
 let ls_fall_delay_ns  = (t_out_fall - t_in_fall) * 1e9
 let ls_rise_edge_ns   = (rise90 - rise10) * 1e9
 let ls_fall_edge_ns   = (fall10 - fall90) * 1e9
-let outb_skew_rise_ns = (t_outb_fall - t_out_rise) * 1e9
-let outb_skew_fall_ns = (t_outb_rise - t_out_fall) * 1e9
 
 * ---- settled supply current ----
 meas tran idle_a avg i(VDDA) from=1900n to=2000n
 let ls_idle_pa = -idle_a * 1e12
 
 print ls_rise_delay_ns ls_fall_delay_ns ls_rise_edge_ns ls_fall_edge_ns
-print outb_skew_rise_ns outb_skew_fall_ns ls_idle_pa
+print ls_idle_pa
 .endc
 .end

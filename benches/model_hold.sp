@@ -13,7 +13,7 @@ vddl   VDDL 0 {vdd_logic}
 * its level until 2.1 us, when it steps up, and the hold settles from there.
 vsel   SEL_SRC 0 pwl(0 0 100n 0 102n {vdd_logic} 4100n {vdd_logic} 4102n 0)
 rsel   SEL_SRC SEL 100
-xls    SEL G GB VDDL VDDA 0 tresa_ls
+xgate  SEL VDDL 0 G GB VDDL VDDA 0 tresa_gate
 
 vr1    R1_SRC 0 pwl(0 0.2 2100n 0.2 2102n 0.3)
 vr2    R2_SRC 0 pwl(0 0.8 2100n 0.8 2102n 0.9)

@@ -13,7 +13,7 @@ vddl   VDDL 0 {vdd_logic}
 * 2.7 V (B). The sources' currents are the leakage into the holds.
 vopen  OPEN_SRC 0 0
 ropen  OPEN_SRC OPEN 100
-xlso   OPEN GO GBO VDDL VDDA 0 tresa_ls
+xgateo OPEN VDDL 0 GO GBO VDDL VDDA 0 tresa_gate
 vra    RA_SRC 0 0.3
 vrb    RB_SRC 0 2.7
 rra    RA_SRC RA 1k

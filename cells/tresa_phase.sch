@@ -46,9 +46,9 @@ T {latches open only while
 ph1 and ph1e are high} 1760 40 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1760 240 0 0 {name=xph1b VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1760 -80 0 0 {name=xph1eb VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} -100 560 0 0 {name=xlfine VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} -100 720 0 0 {name=xlcoarse VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_dlhq_1.sym} -100 960 0 0 {name=xlrst VDD=VDDL VSS=VSS prefix=sg13g2_}
+C {tresa_latch.sym} -100 560 0 0 {name=xlfine VDD=VDDL VSS=VSS}
+C {tresa_latch.sym} -100 720 0 0 {name=xlcoarse VDD=VDDL VSS=VSS}
+C {tresa_latch.sym} -100 960 0 0 {name=xlrst VDD=VDDL VSS=VSS}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 540 0 0 {name=xfp1 VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 640 0 0 {name=xfp1e VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 300 740 0 0 {name=xcp1 VDD=VDDL VSS=VSS prefix=sg13g2_}
@@ -69,11 +69,11 @@ C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1580 560 0 0 {name=xfp2n VDD=VDDL VSS=VSS
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1780 580 0 0 {name=xfp2 VDD=VDDL VSS=VSS prefix=sg13g2_}
 T {bottom switch holds until
 the SUM switch is sensed off} 1720 490 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and3_1.sym} 1580 700 0 0 {name=xfp2h VDD=VDDL VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1580 700 0 0 {name=xfp2h VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1580 840 0 0 {name=xcp2n VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1780 860 0 0 {name=xcp2 VDD=VDDL VSS=VSS prefix=sg13g2_}
 T {64 gates and wire} 1730 905 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and3_1.sym} 1580 980 0 0 {name=xcp2h VDD=VDDL VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1580 980 0 0 {name=xcp2h VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -400 580 0 0 {name=p2 lab=FINE}
 C {ipin.sym} -400 740 0 0 {name=p3 lab=COARSE}
@@ -86,8 +86,8 @@ C {opin.sym} 1920 580 0 0 {name=p17 lab=F_P2}
 C {opin.sym} 480 740 0 0 {name=p18 lab=C_P1}
 C {opin.sym} 480 840 0 0 {name=p19 lab=C_P1E}
 C {opin.sym} 1920 860 0 0 {name=p20 lab=C_P2}
-C {opin.sym} 1920 700 0 0 {name=p21 lab=F_P2HL}
-C {opin.sym} 1920 980 0 0 {name=p22 lab=C_P2HL}
+C {opin.sym} 1920 700 0 0 {name=p21 lab=F_P2HLB}
+C {opin.sym} 1920 980 0 0 {name=p22 lab=C_P2HLB}
 C {opin.sym} 60 940 0 0 {name=p23 lab=RSTHL}
 C {opin.sym} 1960 120 0 0 {name=p24 lab=LATCH}
 C {iopin.sym} -400 -220 0 1 {name=p32 lab=VDDL}
@@ -136,9 +136,9 @@ C {lab_pin.sym} 1500 1150 0 0 {name=lw19a lab=D2_A}
 C {capa.sym} 1600 1180 0 0 {name=CW20 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 1150 0 0 {name=lw20a lab=P1LOWD}
 C {capa.sym} 1700 1180 0 0 {name=CW21 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 1150 0 0 {name=lw21a lab=F_P2HL}
+C {lab_pin.sym} 1700 1150 0 0 {name=lw21a lab=F_P2HLB}
 C {capa.sym} 1800 1180 0 0 {name=CW22 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1150 0 0 {name=lw22a lab=C_P2HL}
+C {lab_pin.sym} 1800 1150 0 0 {name=lw22a lab=C_P2HLB}
 C {capa.sym} 1900 1180 0 0 {name=CW23 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1900 1150 0 0 {name=lw23a lab=RSTHL}
 C {capa.sym} 2000 1180 0 0 {name=CW24 m=1 value=2f footprint=1206 device="ceramic capacitor"}
@@ -302,11 +302,11 @@ C {lab_pin.sym} 1520 1020 0 0 {name=l41 lab=CN1}
 N 1640 560 1720 560 {lab=F_P2CB}
 C {lab_pin.sym} 1720 600 0 0 {name=l42 lab=F_P2HN}
 N 1840 580 1920 580 {lab=F_P2}
-N 1640 700 1920 700 {lab=F_P2HL}
+N 1640 700 1920 700 {lab=F_P2HLB}
 N 1640 840 1720 840 {lab=C_P2CB}
 C {lab_pin.sym} 1720 880 0 0 {name=l43 lab=C_P2HN}
 N 1840 860 1920 860 {lab=C_P2}
-N 1640 980 1920 980 {lab=C_P2HL}
+N 1640 980 1920 980 {lab=C_P2HLB}
 C {lab_wire.sym} 410 20 0 0 {name=l44 lab=D1_A}
 C {lab_wire.sym} 1110 80 0 0 {name=l45 lab=D3_A}
 C {lab_wire.sym} 1450 160 0 0 {name=l46 lab=PH1ED}
@@ -314,7 +314,7 @@ C {lab_wire.sym} 930 690 0 0 {name=l47 lab=P1LOW}
 C {lab_wire.sym} 1090 690 0 0 {name=l48 lab=D2_A}
 C {lab_wire.sym} 1710 560 0 0 {name=l49 lab=F_P2CB}
 C {lab_wire.sym} 1710 840 0 0 {name=l50 lab=C_P2CB}
-N -460 1240 2200 1240 {lab=VSS}
+N -460 1240 2300 1240 {lab=VSS}
 N -400 1210 -400 1240 {lab=VSS}
 N -300 1210 -300 1240 {lab=VSS}
 N -200 1210 -200 1240 {lab=VSS}
@@ -343,3 +343,15 @@ N 2000 1210 2000 1240 {lab=VSS}
 N 2100 1210 2100 1240 {lab=VSS}
 N 2200 1210 2200 1240 {lab=VSS}
 C {lab_pin.sym} -460 1240 0 0 {name=lw27 lab=VSS}
+C {lab_pin.sym} -190 560 0 0 {name=l40 lab=LATCHB}
+C {lab_pin.sym} -10 580 0 1 {name=l43 lab=SFB}
+C {lab_pin.sym} -190 720 0 0 {name=l41 lab=LATCHB}
+C {lab_pin.sym} -10 740 0 1 {name=l44 lab=SCB}
+C {lab_pin.sym} -190 960 0 0 {name=l42 lab=LATCHB}
+C {lab_pin.sym} -10 980 0 1 {name=l45 lab=RSTHLB}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -100 1040 0 0 {name=xlatchb VDD=VDDL VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -140 1040 0 0 {name=l46 lab=LATCH}
+C {lab_pin.sym} -60 1040 0 1 {name=l47 lab=LATCHB}
+C {capa.sym} 2300 1180 0 0 {name=CW27 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2300 1150 0 0 {name=lw27a lab=LATCHB}
+N 2300 1210 2300 1240 {lab=VSS}

@@ -18,7 +18,8 @@ The analog blocks are on the kit's devices: a two-gear input array of
 cap_cmim units with its switches, a two-stage Miller OTA with a PMOS input
 pair on sg13_hv devices, the integrating capacitor C_int (512 units) with
 its reset switch, eight transmission-gate holds, 1.2 V to 3.3 V level
-shifters and a constant-gm bias with start-up. The integrator core
+shifters, static control latches of eight transistors and a constant-gm
+bias with start-up. The integrator core
 (tresa_core: array, switches, C_int and OTA) is drawn in Magic and passes
 DRC and LVS. The sequencer is synthesisable SystemVerilog and goes through
 the kit's stock OpenROAD flow with sg13g2_stdcell.
@@ -37,7 +38,7 @@ gate at a time connects a hold to RAMP.
      |  1 fine + 64 coarse       C_int = 512 Cu, reset      |
      |  units with dummies  SUM +------||------+            |
      |  switch sets ---------->-+              |            |     tresa_demux
-     |                          +--(-)         |            |     8 x (latch, level shifter, hold)
+     |                          +--(-)         |            |     8 x (tresa_gate, hold)
      |              VREF ---------(+) tresa_ota +-- RAMP ---+---R_h--TG--> VOUT0 ... VOUT7
      +------------------------------------------------------+
            ^ ph1 ph1e ph2 per gear     ^ reset              ^ channel gates
@@ -113,7 +114,11 @@ which is code 0.
 The sequencer steps on the falling edge of CLK and decides for the next
 period a fine step, a coarse step, a reset, or a dwell on one channel. Its
 outputs pass latches that are open only while ph1 is high, so a control
-change never meets a switch in ph2. A dwell closes one channel's gate for
+change never meets a switch in ph2. Each latch (tresa_latch) is static, with
+input and feedback transmission gates clocked by the latch enable and its
+complement, so it keeps a select through the 4.1 ms between precise
+refreshes. In each channel a latch feeds a level-shifting latch with one
+inverter a gate (tresa_gate), because a hold's gate is only a few fF. A dwell closes one channel's gate for
 two periods while the ramp is parked, and one idle period follows every
 dwell, so a gate is open again before the next step or reset moves RAMP.
 Equal codes dwell one after another in channel order. A pass with no

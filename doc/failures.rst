@@ -681,3 +681,38 @@ start at 0 V either with the supplies ramped together: 64.5 mV at tt,
 level shifters during the ramp. The specification's fast pass starts from
 holds at 0 V, so every pass now starts as in attempt 3, with VDDA up and
 VDDL ramped.
+
+39. CI over 4 h of CPU
+======================
+
+The CI run of commit 4eda723 took 4.53 h of CPU against 4 h, 3.82 h of it in
+the 16 long runs. 88% of a ramp's CPU was device evaluation, so the lever
+was the device count of the drive and the demultiplexer, which the fast
+pass and the ramps simulate at every time point. The ramp deck held 288
+PSP devices and the fast pass 618, and 54 of the ramp's and 198 of the
+fast pass's were in the kit's sg13g2_dlhq_1 latches (18 devices each),
+whose clock buffers every latch of a row repeats.
+
+1. Own static latch (tresa_latch, eight devices, input and feedback
+   transmission gates on LATCH and its complement, one inverter for the
+   complement in tresa_phase and one in tresa_demux).
+2. tresa_ls with one output and without its second input inverter. The
+   drive used only one output of each level shifter, and the other drove a
+   wire load alone. The SUM-switch lines now leave tresa_phase from NAND3
+   gates in place of AND3 gates, so that the level shifter's only output
+   is the complement that tresa_edge takes.
+3. tresa_gate for each channel: the select latch, the level-shifting latch
+   and one inverter for each gate of the hold, 16 devices where the latch
+   and the level shifter took 34.
+
+Side by side at tt on the extracted core, the steps deck (ten periods and
+its tight-reltol rerun) took 151.5 s of CPU against 196.1 s (23% less),
+with the fine step unchanged and the coarse error -0.2618 against -0.2614
+LSB. The whole ramp took 4.67 s a period (509 s over 109 periods), and the
+fast pass 9.35 s a period (1103 s over 118 periods, 1,304 points a
+period), against 6.58 and 13.80 s in the CI run of 4eda723, with fewer
+runs beside them. The hold's gate edges changed order: each gate now rises
+fast and falls on the level shifter's weak pull-up. The pedestal moved by
+at most 0.44 LSB (2.1 V), the fast-pass error at tt rose from 0.381 to
+0.479 LSB and model match from 0.394 to 0.428 LSB, and the droop rows
+stayed at 3.62 and 0.48 LSB at fast_hot.

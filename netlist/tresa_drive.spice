@@ -5,13 +5,15 @@
 .subckt tresa_drive CLK FINE COARSE RST LATCH F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH
 +                   VDDL VDDA VSS
 
-xphase   CLK FINE COARSE RST F_P2H C_P2H F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HL C_P2HL RSTHL LATCH
+xphase   CLK FINE COARSE RST F_P2H C_P2H F_P1 F_P1E F_P2 C_P1 C_P1E C_P2 F_P2HLB C_P2HLB RSTHL LATCH
 +        VDDL VSS tresa_phase
 
-* level shifters; the SUM-switch lines take the complement into their drivers
-xls_f    F_P2HL F_P2HS F_P2HB VDDL VDDA VSS tresa_ls
-xls_c    C_P2HL C_P2HS C_P2HB VDDL VDDA VSS tresa_ls
-xls_r    RSTHL  RSTH   RSTHB  VDDL VDDA VSS tresa_ls
+* level shifters
+* The SUM-switch lines leave tresa_phase inverted, because their drivers
+* take the complement.
+xls_f    F_P2HLB F_P2HB VDDL VDDA VSS tresa_ls
+xls_c    C_P2HLB C_P2HB VDDL VDDA VSS tresa_ls
+xls_r    RSTHL   RSTH   VDDL VDDA VSS tresa_ls
 
 * shaped turn-off of the SUM switches, one driver a gear
 xedge_f  F_P2HB F_P2H VDDA VSS tresa_edge
@@ -23,10 +25,7 @@ xedge_c  C_P2HB C_P2H VDDA VSS tresa_edge
 xbal_f   F_P2H VSS cap_cmim w=4.5e-6 l=4.5e-6
 
 * estimated wire loads
-cw_f_p2hs F_P2HS VSS 2f
-cw_c_p2hs C_P2HS VSS 2f
 cw_f_p2hb F_P2HB VSS 5f
 cw_c_p2hb C_P2HB VSS 5f
-cw_rsth_b RSTHB  VSS 2f
 
 .ends tresa_drive

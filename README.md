@@ -15,7 +15,7 @@ clock and a 0.3 V reference.
         |  1 fine + 64 coarse    C_int = 512 Cu, reset   |
         |  units, dummies   SUM +------||------+         |
         |  switch sets ------>--+              |         |      tresa_demux
-        |                       +--(-)         |         |      8 x (latch, tresa_ls, tresa_hold)
+        |                       +--(-)         |         |      8 x (tresa_gate, tresa_hold)
         |            VREF ---------(+) tresa_ota +------ RAMP --R_h--TG--> VOUT0 ... VOUT7
         +------------------------------------------------+
               ^ ph1 ph1e ph2 (per gear)     ^ reset         ^ channel gates
@@ -196,7 +196,7 @@ The sources are arranged as follows.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | Leaf cells in xschem, netlisted into `build/spice/`, and the switch set in hand-written SPICE |
+| `cells/` | Leaf cells in xschem, netlisted into `build/spice/`, and the switch set, the latch and the channel gate driver in hand-written SPICE, with the latch's xschem symbol |
 | `netlist/` | Hand-written array, core, drivers and demultiplexer, and the top level written by `scripts/make_top.py` |
 | `layout/` | The Magic Tcl script that draws tresa_core |
 | `rtl/` | The sequencer and its d_cosim wrapper |
