@@ -6,8 +6,9 @@
 * Method and tolerances: gear and reltol 1e-4 from the configuration, trtol 7
 * and a largest step of 4 ns. The step control of benches/ramp_steps.spice
 * holds the step near 0.1 ns through each clock edge, near 1 ns where the
-* phase generator and the transfer move and near 0.2 ns where ph1e rises,
-* where the long runs stopped (failure log, sections 19 to 22 and 33).
+* phase generator and the transfer move and near 0.2 ns where ph1e rises and
+* where the SUM-switch gates are sensed off, where the long runs stopped
+* (failure log, sections 19 to 22, 33 and 39).
 
 .include $ROOT/netlist/tresa_array.spice
 .include $ROOT/netlist/tresa_core.spice
@@ -85,6 +86,8 @@ ipreset SUM 0 dc 0
 * time-step control
 xedges 0 step_edges t0=2u
 xgov   xdrive.xphase.d1_b VDDL 0 step_governor t0=2u
+xsensf xdrive.xphase.f_p2hn VDDL 0 step_sense t0=2u
+xsensc xdrive.xphase.c_p2hn VDDL 0 step_sense t0=2u
 
 * corners every 0.1 ns over each 2 ns edge of the controls, which enter the
 * latches of the phase generator

@@ -58,3 +58,16 @@ bgb2   GB2 VSS v = 1 + {amp_b}*step_win_b(step_phase(time, {t0}))*step_band(v(D1
 cgb1   GB1 VSS 1p
 cgb2   GB2 VSS 1p
 .ends step_governor
+
+* Sense governor, about 0.2 ns: while the output of a SUM-switch gate's
+* sense inverter (F_P2HN, C_P2HN) rises through 0.2 to 0.8 VDDL, in the
+* first 450 ns after a rising edge. That output moves about three times
+* faster than the RC delays and releases the bottom-plate gate behind it,
+* whose fast fall stopped a mismatch ramp under window A's 1 ns steps.
+.subckt step_sense SENSE VDDL VSS t0=0
+.param wave_s=3n amp_s=0.3
+bgs1   GS1 VSS v = 1 + {amp_s}*step_win_b(step_phase(time, {t0}))*step_band(v(SENSE), v(VDDL))*(1 - cos(2*pi*time/{wave_s}))
+bgs2   GS2 VSS v = 1 + {amp_s}*step_win_b(step_phase(time, {t0}))*step_band(v(SENSE), v(VDDL))*sin(2*pi*time/{wave_s})
+cgs1   GS1 VSS 1p
+cgs2   GS2 VSS 1p
+.ends step_sense

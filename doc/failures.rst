@@ -716,3 +716,19 @@ fast and falls on the level shifter's weak pull-up. The pedestal moved by
 at most 0.44 LSB (2.1 V), the fast-pass error at tt rose from 0.381 to
 0.479 LSB and model match from 0.394 to 0.428 LSB, and the droop rows
 stayed at 3.62 and 0.48 LSB at fast_hot.
+
+The first CI run of this circuit (commit ef5f9ae) finished 15 of its 16
+long runs. Mismatch sample 9 of the ramp stopped at 21.1079 us with a time
+step too small at VREF. Its deck, rerun to 21.2 us with every node saved,
+stopped at the same instant after the same 27,240 points. There, 108 ns
+after a rising clock edge in a fine period, the fine SUM-switch gate F_P2H
+stood at 0.52 V on its shaped turn-off, the sense inverter's output F_P2HN
+rose through 0.64 V at about 100 mV/ns, and the NAND behind it had taken
+the fine bottom-plate gate F_P2 from 1.20 to 0.65 V within 0.7 ns, all
+under window A's steps of about 1 ns. The fast pass deck holds this edge
+with a band on F_P2HN and C_P2HN (section 37, attempt 4), and the ramp deck
+had none. A sense governor like window B (0.2 to 0.8 VDDL on F_P2HN and
+C_P2HN, in the first 450 ns after a rising edge, about 0.2 ns) took the
+same deck past the instant (29,443 points to 22.2 us), and the whole
+sample-9 ramp finished with it: 473 s of CPU, 1,391 points a period, DNL
+0.0019 LSB and coarse errors -0.010 and -0.013 LSB.
