@@ -154,7 +154,7 @@ sequencer's Icarus test and from seq_bench.
 4. Electrical characteristics
 =============================
 
-Every figure below comes from the CI run of commit 0a1ee96 (``.ci/run`` on a
+Every figure below comes from the CI run of commit a8d60e2 (``.ci/run`` on a
 clean clone, ``signoff run signoff/tresa.toml``), unless its line names
 another run. The view is the extracted core: tresa_core from its layout,
 extracted with capacitance only, and every other block as schematic with
@@ -175,10 +175,10 @@ worst figure of each corner and the margin of the worst corner.
      - Note
    * - Fast pass error (codes 644, 1930, 3213 from the 0 to 4002 line)
      - 3 LSB
-     - 0.374 LSB
-     - 0.431 LSB
-     - 0.171 LSB
-     - 2.57 LSB
+     - 0.479 LSB
+     - 0.499 LSB
+     - 0.438 LSB
+     - 2.50 LSB
      - fast_pass_error_tt and fast_pass_error
    * - Fast pass length
      - 120 cycles
@@ -189,10 +189,10 @@ worst figure of each corner and the margin of the worst corner.
      -
    * - Power, both supplies, over the fast pass
      - 600 uW
-     - 168 uW
+     - 167 uW
      - 109 uW
-     - 275 uW
-     - 432 uW
+     - 273 uW
+     - 433 uW
      - limit at tt only
    * - OTA phase margin, least of six loop configurations
      - 55 deg
@@ -217,7 +217,7 @@ worst figure of each corner and the margin of the worst corner.
      -
    * - Fine-step DNL, ten mismatch samples at tt
      - 0.5 LSB
-     - 0.0019 LSB
+     - 0.0018 LSB
      -
      -
      - 0.50 LSB
@@ -226,15 +226,15 @@ worst figure of each corner and the margin of the worst corner.
      - 1 LSB
      - -0.277 LSB
      - -0.133 LSB
-     - -0.490 LSB
+     - -0.493 LSB
      - 0.51 LSB
      -
    * - Coarse step, ten mismatch samples at tt
      - 1 LSB
-     - -0.774 LSB
+     - -0.675 LSB
      -
      -
-     - 0.23 LSB
+     - 0.32 LSB
      -
    * - Hold droop over 600 us, hold at 0.3 V, RAMP at 2.7 V
      - 4 LSB
@@ -252,16 +252,16 @@ worst figure of each corner and the margin of the worst corner.
      - limit at fast_hot only
    * - Model against transistors, held levels of the fast pass
      - 1 LSB
-     - 0.570 LSB
-     - 0.284 LSB
-     - 0.702 LSB
-     - 0.30 LSB
+     - 0.428 LSB
+     - 0.231 LSB
+     - 0.544 LSB
+     - 0.46 LSB
      - model_match
    * - Model INL, 4096-step fine ramp
      - 4 LSB (2 LSB stretch)
      - 0.293 LSB
      - 0.273 LSB
-     - 0.360 LSB
+     - 0.359 LSB
      - 3.64 LSB
      - model_inl
    * - Output noise after 4095 fine steps (estimate)
@@ -273,7 +273,8 @@ worst figure of each corner and the margin of the worst corner.
      - from .noise and kT/C
 
 The sequencer's rows hold at the one corner that its Icarus runs and its
-flow have, and the project's own rows hold the switch timing of every step.
+flow have. The project's own rows hold the switch timing of every step and
+the device ratings over the fast pass.
 
 .. list-table::
    :header-rows: 1
@@ -313,8 +314,16 @@ flow have, and the project's own rows hold the switch timing of every step.
      - seq_flow
    * - Last gate open before the reset that follows
      - at least 100 ns
-     - 1000.6 ns
-     - fastpass, every corner
+     - 1000.1 ns
+     - fastpass, tt and slow_cold
+   * - Lowest SUM level, so that no switch junction on SUM is forward biased
+     - at least -0.1 V
+     - 0.052 V
+     - fastpass, fast_hot
+   * - Highest top-plate level on the sg13_lv switches, against their 1.32 V rating
+     - at most 1.32 V
+     - 0.483 V
+     - fastpass, slow_cold
    * - SUM less its settled level at switch turn-off
      - within 1 mV
      - -0.211 mV
@@ -325,7 +334,7 @@ flow have, and the project's own rows hold the switch timing of every step.
      - steps, tt
    * - Non-overlap gaps at each end of ph2
      - at least 5 ns
-     - 8.25 ns
+     - 8.24 ns
      - steps, fast_hot
    * - Top-plate switch ahead of the bottom-plate switch
      - at least 5 ns
@@ -337,7 +346,7 @@ flow have, and the project's own rows hold the switch timing of every step.
      - steps, slow_cold
    * - Change of step figures at ten times tighter reltol
      - at most 0.05 LSB
-     - 0.0028 LSB
+     - 0.0030 LSB
      - steps, fast_hot
 
 The figures below are not limited by the specification. They describe the
@@ -356,17 +365,17 @@ IP for its user.
      - 610.7 uV
      - 627.0 uV
    * - Gain error of the fine step against 586 uV
-     - +5.4%
+     - +5.5%
      - +4.2%
      - +7.0%
    * - VDDA current, mean over the fast pass
-     - 50.3 uA
+     - 50.2 uA
      - 35.9 uA
-     - 74.6 uA
+     - 74.4 uA
    * - VDDL current, mean over the fast pass
-     - 1.56 uA
-     - 0.88 uA
-     - 4.59 uA
+     - 1.44 uA
+     - 0.78 uA
+     - 3.78 uA
    * - OTA DC loop gain at RAMP = 0.3 / 1.5 / 2.7 V (ota_loop)
      - 76.3 / 83.9 / 83.6 dB
      - 78.7 / 84.6 / 83.4 dB
@@ -376,17 +385,17 @@ IP for its user.
      - 142 to 187 ns
      - 102 to 124 ns
    * - Hold pedestal, 0.3 V to 2.7 V (model bench)
-     - -1.34 to +0.17 LSB
-     - -1.00 to +0.17 LSB
-     - -1.77 to +0.17 LSB
+     - -1.29 to +0.44 LSB
+     - -0.95 to +0.42 LSB
+     - -1.73 to +0.50 LSB
    * - Hold droop in precise mode, 4.1 ms, hold at 0.3 / 2.7 V
-     - 0.090 / -0.002 LSB
-     - 0.006 / -0.003 LSB
+     - 0.090 / -0.005 LSB
+     - 0.007 / -0.003 LSB
      - 24.6 / 3.27 LSB
-   * - Level-shifter delay, rise / fall, into 150 fF
-     - 1.18 / 0.62 ns
-     - 1.40 / 0.82 ns
-     - 1.16 / 0.56 ns
+   * - Level-shifter delay, rise / fall, into a coarse edge shaper
+     - 0.87 / 0.38 ns
+     - 0.98 / 0.56 ns
+     - 0.87 / 0.32 ns
 
 The gain error comes from the extracted core. Each plate strap couples
 about 1.1 fF to its bottom plate, and the schematic's fine step at tt is
@@ -394,16 +403,18 @@ about 1.1 fF to its bottom plate, and the schematic's fine step at tt is
 the line to the highest code, so the gain error does not enter them, and
 code 4095 lands near 2.83 V at tt. The droop in precise mode at fast_hot is
 24.6 LSB between refreshes, from the leakage of the hold switches at 125 C.
-The droop figures at tt and slow_cold, the loop gain and the level-shifter
-delays come from ``signoff sim signoff/tresa.toml ota_loop droop ls_delay``
-at each corner on the same circuits (run record, section 2), because CI
-runs droop only at fast_hot and ls_delay holds no row.
+The loop gain comes from CI's ota_loop bench. The droop figures in precise
+mode and the level-shifter delays come from ``signoff sim
+signoff/tresa.toml droop ls_delay --corner tt,slow_cold,fast_hot`` on the
+schematic at commit ef5f9ae, whose gate drivers, holds and level shifter
+are those of commit a8d60e2 (run record, section 2), because CI runs droop
+only at fast_hot and ls_delay holds no row. At fast_hot the two runs agree.
 
 5. Typical curves
 =================
 
 The curves below are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.py``)
-from the run folders of the CI run of commit 0a1ee96. Each names its bench
+from the run folders of the CI run of commit a8d60e2. Each names its bench
 and view in its caption.
 
 The model's 4096-step fine ramp bows by at most 0.36 LSB from its end-point
@@ -414,7 +425,7 @@ DNL stays within 0.0004 LSB.
 
 The held levels of the fast pass, on transistors and in the model, are
 drawn as their error from the line through codes 0 and 4002. The model
-misses the transistors by at most 0.70 LSB, at code 4002 at fast_hot.
+misses the transistors by at most 0.54 LSB, at code 4002 at fast_hot.
 
 .. image:: plot_fastpass.png
 
@@ -425,7 +436,10 @@ range and at fast_hot.
 .. image:: plot_ota_gain.png
 
 The hold's settling time constant and pedestal come from the model bench's
-hold deck, a gate closed on a hold at each level and opened again.
+hold deck, a gate closed on a hold at each level and opened again. The time
+constant is longest at slow_cold, 187 ns at 2.1 V. The pedestal rises with
+the level from -1.73 LSB at 0.3 V to +0.50 LSB at 2.7 V at fast_hot, the
+widest corner, and changes sign between 1.5 and 2.1 V at every corner.
 
 .. image:: plot_hold.png
 
@@ -435,8 +449,9 @@ step after the coarse steps at slow_cold.
 
 .. image:: plot_ramp_dnl.png
 
-The coarse-step error of each corner and mismatch sample of the ramp bench
-lies between -0.77 and -0.12 LSB.
+The coarse-step error of each corner of the ramp bench lies between -0.49
+and -0.12 LSB, and that of each mismatch sample between -0.68 and +0.44
+LSB.
 
 .. image:: plot_coarse_step.png
 
@@ -478,7 +493,7 @@ model's 4096-step precise ramp (model_inl). Neither bench reads what the
 other wrote.
 
 The table below lists the block figures that set the model at each
-corner, from the model bench of the CI run of commit 0a1ee96.
+corner, from the model bench of the CI run of commit a8d60e2.
 
 .. list-table::
    :header-rows: 1
@@ -509,17 +524,17 @@ corner, from the model bench of the CI run of commit 0a1ee96.
      - 5.50 pF
      - 4.51 pF
    * - OTA gain at RAMP = 0.3 / 1.5 / 2.7 V
-     - 76.8 / 83.6 / 83.3 dB
-     - 78.8 / 84.2 / 82.6 dB
-     - 68.2 / 82.0 / 81.6 dB
+     - 76.1 / 83.6 / 83.3 dB
+     - 78.4 / 84.2 / 83.1 dB
+     - 69.8 / 82.0 / 81.7 dB
    * - Hold tau at 0.3 / 2.7 V
      - 121 / 145 ns
      - 142 / 170 ns
      - 102 / 124 ns
    * - Pedestal at 0.3 / 2.7 V
-     - -1.34 / +0.17 LSB
-     - -1.00 / +0.18 LSB
-     - -1.77 / +0.17 LSB
+     - -1.29 / +0.44 LSB
+     - -0.95 / +0.42 LSB
+     - -1.73 / +0.50 LSB
    * - Largest leakage into SUM
      - 0.002 pA
      - 0.004 pA
@@ -531,7 +546,7 @@ corner, from the model bench of the CI run of commit 0a1ee96.
    * - Model INL of the 4096-step ramp
      - 0.293 LSB
      - 0.273 LSB
-     - 0.360 LSB
+     - 0.359 LSB
 
 The largest hold leakage at fast_hot is that of a hold at 0 V, below the
 range; at the 0.3 V end the droop bench gives 3.62 LSB over 600 us, about
@@ -548,7 +563,7 @@ from the model bench of a sign-off run (now that of the CI run of commit
 The sequencer (``rtl/tresa_seq.sv``) is the IP's only logic. It is clocked
 on the falling edge of CLK, and its outputs are latched in ph1 by
 tresa_phase and tresa_demux. RST_N clears it at once and is released
-through one register. The results below come from seq_flow in the CI run of commit 0a1ee96,
+through one register. The results below come from seq_flow in the CI run of commit a8d60e2,
 which runs the kit's stock OpenROAD flow with sg13g2_stdcell.
 
 .. list-table::
@@ -560,7 +575,7 @@ which runs the kit's stock OpenROAD flow with sg13g2_stdcell.
    * - Flip-flops
      - 146
    * - Standard cells, without fill
-     - 2143, of which 583 hold-repair buffers
+     - 2143, of which 583 timing-repair buffers (358 inserted by hold repair)
    * - Cell area
      - 30491 um2
    * - Die area of the flow's block
@@ -582,11 +597,11 @@ The integrator core, tresa_core, is drawn by ``layout/tresa_core.tcl`` in
 Magic: the unit capacitors in common centroid with the fine unit at the
 centre, the coarse units around it and a ring of dummies, the two switch
 sets beside the array, C_int beside it and the OTA beside C_int. The
-figure below shows it. In the CI run of commit 0a1ee96 (``signoff run
+figure below shows it. In the CI run of commit a8d60e2 (``signoff run
 signoff/tresa_core.toml``, SIGNOFF PASS) it has no DRC error, matches its
 schematic in LVS, and has a bounding box of 25262 um2 against the 60000
 um2 that its configuration allows. Its one row there, the coarse step on
-the extracted core, is -0.488 LSB at fast_hot.
+the extracted core, is -0.489 LSB at fast_hot.
 
 .. image:: tresa_core.png
 
@@ -609,26 +624,29 @@ each fault does and what catches it.
      - Result
    * - Hold PMOS typed 8 um wide in place of 0.8 um
      - hold_droop_low
-     - Caught in the CI run of commit 0a1ee96: 35.5 LSB at fast_hot
+     - Caught in the CI run of commit a8d60e2: 35.5 LSB at fast_hot
        against 3.62 LSB clean
    * - Gear rule of the sequencer typed ">" in place of ">="
      - seq_bench_failures
      - Caught in the same CI run: 6 failures against 0 clean
    * - Straps of the fine unit left off in the layout script
      - LVS of tresa_core
-     - Caught in the same CI run: F_TOP, F_BOT and two other nets
+     - Caught in the same CI run: F_TOP, F_BOT, C_BOT and one other net
        unmatched
    * - R_h typed 4.2 um long in place of 42 um (``make fault-fastpass``)
      - fast_pass_error_tt
-     - Not caught, a listed miss: 0.52 LSB against 0.37 LSB clean, while
-       SUM falls to -0.32 V, which no row bounds (run record, section 6)
+     - Not caught on its figure, a listed miss: 0.627 LSB against 0.479
+       LSB clean at commit a8d60e2. SUM falls to -0.348 V, past
+       sum_above_ground, and the model's hold deck cannot fit the patched
+       hold, so the bench gives no value (run record, section 6)
    * - Miller capacitor typed 2 um wide in place of 20 um
      - ota_phase_margin
      - Not caught, a listed miss: the margin rises to 88 to 105 deg
    * - C_int drawn with one of its two plates, in the schematic and the
        drawing alike
      - model_inl
-     - Caught in the CI run of commit 4eda723: 2041 to 2134 LSB at every corner against at most 0.36 LSB clean
+     - Caught in the CI run of commit a8d60e2: 2041 to 2134 LSB at every
+       corner against at most 0.36 LSB clean
 
 10. Limitations
 ===============
@@ -642,7 +660,7 @@ verification.
   failed Newton attempt. Each long deck states the step control with which
   its runs of CI were counted to finish. A change of the circuit or of a
   deck can bring a stop back, so each change must be counted again
-  (failure log, sections 13, 22, 30, 33, 35 and 37).
+  (failure log, sections 13, 22, 30, 33, 35, 37 and 39).
 - The fine step is 4 to 7% larger than 586 uV on the extracted core, so a
   code maps to a level above its nominal one, up to about 2.83 V at code
   4095 at tt. Errors are specified against the end-point line and do not

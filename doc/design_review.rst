@@ -100,7 +100,9 @@ which would carry the test does not exist yet, and the finding stands in
      - The run record keeps the CPU and time points per period of every
        long run of CI and the price of CI by bench. ``.ci/run`` prints its
        wall time and the CPU of every process it ran. The budget of 4 s a
-       period was not reached (ci-price in section 4).
+       period was not reached (4.6 s for the ramp and 8.1 s for the fast
+       pass on average), but CI is within its price (ci-price in section
+       4).
    * - precise-droop
      - Precise mode refreshes every 4.1 ms, so a hold droops about seven
        times its 600 us figure.
@@ -297,12 +299,18 @@ yet, and its row stands in ``signoff/pending`` until it is.
      - The ramp reaches its middle and top windows from presets of C_int
        (109 periods for 161), and both long decks place small steps only
        where a slow edge meets a gate (failure log, sections 34, 35 and
-       37), so the CPU per period of both long decks came down by 28% on average over the thirteen ramps (8.6 to 6.2 s)
-       (ramp) and 18% on average over the three corners (17.3 to 14.2 s) (fast pass) against the CI run of commit
-       9fb2eff. The model bench no longer runs the fast pass.
+       37). The model bench no longer runs the fast pass. The drive and the
+       demultiplexer use an own static latch of eight devices, a level
+       shifter with one output and one gate driver cell a channel (failure
+       log, section 39), which took the ramp deck from 288 to 238 PSP
+       devices and the fast pass from 618 to 426. Against the CI run of
+       commit 9fb2eff the CPU per period came down from 8.6 to 4.6 s on
+       average over the thirteen ramps and from 17.3 to 8.1 s over the
+       three fast passes.
      - Run record, section 4: CPU and time points per period of every long
-       run of the CI run of commit 4eda723, and CI's price by bench.
-       That CI run took 2619 s on 8 cores and 4.53 h of CPU, of which 3.82 h in the 16 long runs, so CI is within 45 minutes but not yet within 4 h of CPU, a row of signoff/pending.
+       run of the CI run of commit a8d60e2, and CI's price by bench. That
+       CI run took 1964 s on 8 cores and 3.27 h of CPU, of which 2.61 h in
+       the 16 long runs, and every long run finished.
    * - precise-droop
      - 4 LSB over the 4.1 ms between precise refreshes on 4.5 pF is 2.6 pA
        against 15.8 pA today, and a narrower PMOS alone cannot settle.

@@ -182,7 +182,7 @@ that way at fast_hot, the same bench gave a worst DNL of 0.0004 LSB and
 coarse errors of -2.33 and -2.31 LSB.
 
 16. Coarse step short of 64 fine steps, by design
-================================================
+=================================================
 
 With one switch set per gear, 2 fF of wire load on each unit plate and wire
 loads on every net of tresa_phase and tresa_ls, the ten-period steps deck
@@ -732,3 +732,7 @@ C_P2HN, in the first 450 ns after a rising edge, about 0.2 ns) took the
 same deck past the instant (29,443 points to 22.2 us), and the whole
 sample-9 ramp finished with it: 473 s of CPU, 1,391 points a period, DNL
 0.0019 LSB and coarse errors -0.010 and -0.013 LSB.
+
+The CI run of commit a8d60e2 finished all 16 long runs and took 1964 s on
+8 cores and 3.27 h of CPU (run record, section 4). The ramps took 4.42 to
+5.04 s a period and the fast passes 6.97 to 9.36 s.

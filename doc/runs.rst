@@ -21,6 +21,9 @@ compare the real-number model with these transistors at the same corner.
 These figures come from ``signoff sim signoff/tresa.toml ota_loop
 bias_startup droop noise ls_delay --corner tt,slow_cold,fast_hot`` on the
 schematic. The table gives the figures that rows hold, and the loop gain.
+The droop and ls_delay lines were run again at commit ef5f9ae, whose gate
+drivers and level shifter they simulate, and the other lines come from the
+earlier run, whose blocks that commit left as they were.
 
 .. list-table::
    :header-rows: 1
@@ -48,12 +51,12 @@ schematic. The table gives the figures that rows hold, and the loop gain.
    * - droop
      - hold at 0.3 V / 2.7 V over 600 us
      - 0.013 / 0.000 LSB
-     - 0.001 / -0.002 LSB
+     - 0.001 / 0.000 LSB
      - 3.62 / 0.48 LSB
    * - droop
      - hold at 0.3 V / 2.7 V over 4.1 ms (no row)
-     - 0.090 / -0.002 LSB
-     - 0.006 / -0.003 LSB
+     - 0.090 / -0.005 LSB
+     - 0.007 / -0.003 LSB
      - 24.6 / 3.27 LSB
    * - noise
      - output noise after 4095 fine steps (estimate)
@@ -61,10 +64,10 @@ schematic. The table gives the figures that rows hold, and the loop gain.
      - not printed
      - 119 uV
    * - ls_delay
-     - rise / fall delay into 150 fF
-     - 1.18 / 0.62 ns
-     - 1.40 / 0.82 ns
-     - 1.16 / 0.56 ns
+     - rise / fall delay into a coarse edge shaper
+     - 0.87 / 0.38 ns
+     - 0.98 / 0.56 ns
+     - 0.87 / 0.32 ns
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so
 the bench adds the sampled kT/C of Cu over 4095 steps, the OTA's noise on SUM
@@ -80,9 +83,11 @@ plan aimed at.
 The steps bench runs ten periods (two of reset, four fine steps, four coarse
 steps) and prints the fine step, the coarse error, SUM and VREF at the
 instant each gear's SUM switches stop conducting, and the terms of ph2. It
-reruns itself at reltol 1e-5. The figures below come from ``signoff sim
-signoff/tresa.toml steps --corner C`` on the extracted core (slow_cold from
-the CI run of section 4), and with ``--schematic`` on the schematic.
+reruns itself at reltol 1e-5. The extracted rows below come from the CI run
+of section 4. The schematic row comes from ``signoff sim signoff/tresa.toml
+steps --corner tt --schematic`` before the leaner drive of commit ef5f9ae,
+which moved the extracted coarse error at tt by 0.0004 LSB side by side
+(failure log, section 39).
 
 .. list-table::
    :header-rows: 1
@@ -103,25 +108,25 @@ the CI run of section 4), and with ``--schematic`` on the schematic.
      - 0.010 LSB
    * - tt, extracted
      - 618.1 uV
-     - -0.261 LSB
+     - -0.262 LSB
      - -0.20 mV
      - 15.4 ns
      - 221 ns
-     - 0.0008 LSB
+     - 0.0003 LSB
    * - slow_cold, extracted
      - 610.6 uV
-     - -0.096 LSB
+     - -0.097 LSB
      - -0.15 mV
-     - 26.6 ns
+     - 26.8 ns
      - 276 ns
-     - 0.0014 LSB
+     - 0.0005 LSB
    * - fast_hot, extracted
      - 627.3 uV
      - -0.488 LSB
      - -0.21 mV
-     - 8.3 ns
+     - 8.2 ns
      - 164 ns
-     - 0.0028 LSB
+     - 0.0030 LSB
 
 VREF moved by at most 2 uV at the turn-off in every run. The extracted core
 has a 5% larger fine step than the schematic, from the coupling of each top
@@ -149,7 +154,8 @@ every 0.1 ns over the clock and control edges, and step governors
 (``benches/ramp_steps.spice``) that hold the step near 1 ns in the first
 320 ns after each rising edge and 120 ns after each falling one, and near
 0.2 ns while D1_B falls through the threshold of its inverter (failure log,
-section 35). The fast pass runs 118 periods with gear at reltol 1e-4, a
+section 35) and while the sense outputs F_P2HN and C_P2HN rise through
+theirs (section 39). The fast pass runs 118 periods with gear at reltol 1e-4, a
 largest step of 1.8 ns and probes that turn each slow edge into a gate into
 breakpoints only while it is near the gate's threshold (failure log,
 section 37). ngspice counts rejected steps among its time points, about a
@@ -203,9 +209,12 @@ deck took 28% less at tt (131.0 against 182.4 s) and 19% less at slow_cold
 (150.2 against 186.3 s), with 30% and 22% fewer time points.
 
 The table gives every long run of one ``.ci/run`` on a clean clone of
-commit 4eda723 (empty HOME, CI=true, 8 cores), on the extracted core. Every
+commit a8d60e2 (empty HOME, CI=true, 8 cores), on the extracted core. Every
 run finished. CPU per period is ngspice's transient analysis time over the
-simulated periods (109 and 118), with every core busy.
+simulated periods (109 and 118), with every core busy. The mismatch samples
+draw on the circuit's devices in netlist order, so with the leaner drive of
+commit ef5f9ae each sample is a new draw, and its coarse errors are not
+those of the sample of the same number before.
 
 .. list-table::
    :header-rows: 1
@@ -216,97 +225,101 @@ simulated periods (109 and 118), with every core busy.
      - VREF range
      - Figures
    * - ramp, tt
-     - 6.58 s
-     - 1,439
+     - 4.68 s
+     - 1,401
      - 0.289 to 0.312 V
      - DNL 0.0016 LSB, coarse errors -0.272 and -0.277 LSB
    * - ramp, slow_cold
-     - 6.84 s
-     - 1,483
-     - 0.289 to 0.310 V
+     - 5.04 s
+     - 1,461
+     - 0.290 to 0.310 V
      - DNL 0.021 LSB, coarse errors -0.116 and -0.133 LSB
    * - ramp, fast_hot
-     - 6.18 s
-     - 1,411
+     - 4.42 s
+     - 1,373
      - 0.287 to 0.314 V
-     - DNL 0.0005 LSB, coarse errors -0.489 and -0.490 LSB
+     - DNL 0.00046 LSB, coarse errors -0.492 and -0.493 LSB
    * - ramp, sample 1
-     - 6.60 s
-     - 1,436
-     - 0.289 to 0.313 V
-     - DNL 0.0018 LSB, coarse errors -0.770, -0.774 LSB
+     - 4.64 s
+     - 1,393
+     - 0.289 to 0.311 V
+     - DNL 0.0017 LSB, coarse errors 0.111 and 0.106 LSB
    * - ramp, sample 2
-     - 6.73 s
-     - 1,440
-     - 0.289 to 0.313 V
-     - DNL 0.0018 LSB, coarse errors -0.398, -0.405 LSB
-   * - ramp, sample 3
-     - 6.07 s
-     - 1,435
-     - 0.289 to 0.313 V
-     - DNL 0.0016 LSB, coarse errors -0.604, -0.608 LSB
-   * - ramp, sample 4
-     - 6.00 s
-     - 1,428
-     - 0.289 to 0.313 V
-     - DNL 0.0016 LSB, coarse errors -0.523, -0.529 LSB
-   * - ramp, sample 5
-     - 6.00 s
-     - 1,441
-     - 0.289 to 0.313 V
-     - DNL 0.0018 LSB, coarse errors -0.666, -0.671 LSB
-   * - ramp, sample 6
-     - 6.08 s
-     - 1,442
-     - 0.289 to 0.313 V
-     - DNL 0.0017 LSB, coarse errors -0.487, -0.490 LSB
-   * - ramp, sample 7
-     - 5.84 s
-     - 1,424
-     - 0.289 to 0.313 V
-     - DNL 0.0016 LSB, coarse errors -0.758, -0.762 LSB
-   * - ramp, sample 8
-     - 5.79 s
-     - 1,447
-     - 0.289 to 0.313 V
-     - DNL 0.0016 LSB, coarse errors -0.637, -0.639 LSB
-   * - ramp, sample 9
-     - 5.77 s
-     - 1,432
-     - 0.289 to 0.313 V
-     - DNL 0.0019 LSB, coarse errors -0.333, -0.337 LSB
-   * - ramp, sample 10
-     - 5.76 s
-     - 1,436
-     - 0.289 to 0.313 V
-     - DNL 0.0017 LSB, coarse errors -0.362, -0.366 LSB
-   * - fastpass, tt
-     - 13.80 s
-     - 1,348
+     - 4.69 s
+     - 1,401
      - 0.289 to 0.312 V
-     - worst error 0.381 LSB, 112.5 cycles, 168 uW, 1000.6 ns, SUM 0.061 to 1.789 V, lv 0.442 V, holds at 0.2 mV at the start, model match 0.394 LSB
+     - DNL 0.0018 LSB, coarse errors -0.405 and -0.405 LSB
+   * - ramp, sample 3
+     - 4.60 s
+     - 1,412
+     - 0.289 to 0.312 V
+     - DNL 0.0016 LSB, coarse errors -0.671 and -0.675 LSB
+   * - ramp, sample 4
+     - 4.52 s
+     - 1,401
+     - 0.289 to 0.312 V
+     - DNL 0.0015 LSB, coarse errors -0.302 and -0.306 LSB
+   * - ramp, sample 5
+     - 4.54 s
+     - 1,399
+     - 0.289 to 0.312 V
+     - DNL 0.0017 LSB, coarse errors -0.294 and -0.301 LSB
+   * - ramp, sample 6
+     - 4.59 s
+     - 1,399
+     - 0.289 to 0.312 V
+     - DNL 0.0018 LSB, coarse errors -0.192 and -0.203 LSB
+   * - ramp, sample 7
+     - 4.46 s
+     - 1,385
+     - 0.289 to 0.312 V
+     - DNL 0.0015 LSB, coarse errors -0.229 and -0.233 LSB
+   * - ramp, sample 8
+     - 4.64 s
+     - 1,390
+     - 0.289 to 0.311 V
+     - DNL 0.0016 LSB, coarse errors 0.440 and 0.432 LSB
+   * - ramp, sample 9
+     - 4.66 s
+     - 1,391
+     - 0.289 to 0.312 V
+     - DNL 0.0018 LSB, coarse errors -0.010 and -0.013 LSB
+   * - ramp, sample 10
+     - 4.59 s
+     - 1,385
+     - 0.289 to 0.311 V
+     - DNL 0.0016 LSB, coarse errors -0.150 and -0.164 LSB
+   * - fastpass, tt
+     - 7.85 s
+     - 1,304
+     - 0.289 to 0.312 V
+     - worst error 0.479 LSB, 112.5 cycles, 167 uW, 1000.1 ns, SUM 0.061 to 1.789 V, lv 0.442 V, holds at 0.2 mV at the start, model match 0.428 LSB
    * - fastpass, slow_cold
-     - 16.24 s
-     - 1,621
+     - 9.36 s
+     - 1,567
      - 0.290 to 0.310 V
-     - worst error 0.432 LSB, 112.5 cycles, 109 uW, 1000.6 ns, SUM 0.068 to 1.625 V, lv 0.483 V, model match 0.229 LSB
+     - worst error 0.499 LSB, 112.5 cycles, 109 uW, 1000.1 ns, SUM 0.068 to 1.625 V, lv 0.483 V, holds at 0.2 mV at the start, model match 0.231 LSB
    * - fastpass, fast_hot
-     - 12.49 s
-     - 1,219
-     - 0.286 to 0.314 V
-     - worst error 0.180 LSB, 112.5 cycles, 275 uW, 1000.6 ns, SUM 0.051 to 1.785 V, lv 0.431 V, model match 0.605 LSB
+     - 6.97 s
+     - 1,160
+     - 0.287 to 0.314 V
+     - worst error 0.438 LSB, 112.5 cycles, 273 uW, 1000.2 ns, SUM 0.052 to 1.785 V, lv 0.431 V, holds at 0.3 mV at the start, model match 0.544 LSB
 
-Against the CI run of commit 9fb2eff (8.3 to 9.1 s and about 2,160 points a
-period for the ramp, 17.0 to 17.6 s and about 1,710 points for the fast
-pass), the ramp's CPU per period came down by 28% on average and the fast
-pass's by 18%.
+Against the CI run of commit 4eda723 (5.76 to 6.84 s and about 1,430
+points a period for the ramp, 12.49 to 16.24 s and 1,219 to 1,621 points
+for the fast pass), the ramp's CPU per period came down by 25% on average
+(6.20 to 4.62 s) and the fast pass's by 43% (14.18 to 8.06 s), with about
+as many points a period. The cut is in the devices, not the step control
+(failure log, section 39): the leaner drive and demultiplexer took the ramp
+deck from 288 to 238 PSP devices and the fast pass from 618 to 426.
 
-The price of that CI run by bench follows. It took 2619 s of wall time and
-16,298 s (4.53 h) of CPU, as ``times`` in ``.ci/run`` reports it. The
-long-run figures are ngspice's transient analysis times from the logs,
-and the rest is the remainder of the total (short benches at three corners,
-the model's block decks in both command benches, the three faults, DRC,
-LVS, extraction, the flow and the unit tests), not split further.
+The price of that CI run by bench follows. It took 1964 s of wall time and
+11,771 s (3.27 h) of CPU, as ``times`` in ``.ci/run`` reports it (11,713 s
+user and 58 s system). The long-run figures are ngspice's transient
+analysis times from the logs, and the rest is the remainder of the total
+(short benches at three corners, the model's block decks in both command
+benches, the three faults, DRC, LVS, extraction, the flow and the unit
+tests), not split further.
 
 .. list-table::
    :header-rows: 1
@@ -316,27 +329,44 @@ LVS, extraction, the flow and the unit tests), not split further.
      - CPU
    * - ramp
      - 13
-     - 8,749 s (2.43 h)
+     - 6,548 s (1.82 h)
    * - fastpass, whole circuit
      - 3
-     - 5,017 s (1.39 h)
+     - 2,853 s (0.79 h)
    * - everything else
      -
-     - 2,532 s (0.70 h)
+     - 2,370 s (0.66 h)
 
-So CI is within 45 minutes on 8 cores but not within 4 h of CPU, and it
-stays in ``signoff/pending`` as ci_cpu. On a machine of 2 cores it would
-take about 2.3 h.
+So CI is within 45 minutes on 8 cores and within 4 h of CPU. On a machine
+of 2 cores it would take about 1.7 h, within CI's two hours.
 
-Two runs outside CI used the deck of the fast pass as it stands. The pass
-with RST_N held low for 3 us from 50.2 us, then released (``--at
-rst_pause_at=50.2e-6``, tt), finished: 14.4 s a period over 168 periods,
-worst error 0.391 LSB, 112.5 cycles from the second release. The pass from
-holds at 2.7 V (``make fastpass-high``, tt) was run by hand through signoff
-sim at commit 2124201, whose deck starts that pass exactly as the deck
-now does: every VOUT printed 2.698 V at the start, worst error 0.374 LSB,
-112.5 cycles, 166.9 uW, SUM 0.111 to 1.789 V, lv 0.442 V, 13.1 s a period.
-``make fastpass-high`` itself was not rerun after the last change.
+The CI run of commit ef5f9ae, the leaner circuit before the ramp deck's
+sense governor, finished 15 of its 16 long runs. Mismatch sample 9 of the
+ramp stopped at 21.1079 us, and the governor that mends it is in failure
+log section 39. That run's ramps took 4.31 to 5.81 s a period and its fast
+passes 9.24 to 11.55 s, with more runs sharing the machine at its start.
+
+Three runs outside CI used the fast pass deck of commit ef5f9ae, which
+a8d60e2 leaves as it is, through ``signoff sim`` at tt, each finished:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU per period
+     - Figures
+   * - ``make fastpass-high``, holds from 2.7 V
+     - 8.70 s over 118 periods
+     - every VOUT 2.6983 V at the start, worst error 0.474 LSB, 112.5 cycles, 166.3 uW, SUM 0.111 to 1.789 V, lv 0.442 V, model match 0.413 LSB
+   * - RST_N low for 3 us from 50.2 us (``--at rst_pause_at=50.2e-6``)
+     - 9.48 s over 168 periods
+     - worst error 0.486 LSB, 112.5 cycles from the second release, 167.7 uW, model match 0.414 LSB
+   * - the fast pass from 0 V
+     - 9.35 s over 118 periods
+     - worst error 0.479 LSB, 167.4 uW, 1,304 points a period
+
+These ran beside two to six other runs, and the RST_N case partly beside a
+CI run, so their CPU per period does not compare run for run with CI's.
 
 5. Crossings
 ============
@@ -471,9 +501,9 @@ flip as a difference, and row switch_gap holds them at every corner.
 
 Each fault is a patch that signoff applies to a copy. The first three are
 ``[[fault]]`` entries, and their results come from the faults checks of the
-CI run of commit 0a1ee96. In the CI run of commit 4eda723 the hold and gear
-faults gave 35.5 LSB and 6 failures again, and the layout fault failed
-LVS again.
+CI run of commit 0a1ee96. In the CI runs of commits 4eda723 and a8d60e2
+the hold and gear faults gave 35.5 LSB and 6 failures again, and the layout
+fault failed LVS again.
 
 .. list-table::
    :header-rows: 1
@@ -493,11 +523,15 @@ LVS again.
    * - R_h typed ten times short (``tests/faults/hold_resistor_unit_slip.patch``,
        ``make fault-fastpass``)
      - fast_pass_error_tt
-     - not caught, a listed miss: with the 1.8 ns step the patched copy's
-       fast pass at tt finished with a worst error of 0.52 LSB against 0.37
-       LSB clean, but SUM fell to -0.32 V against 0.065 V clean, which no
-       row bounds (``make fault-fastpass`` after the CI run of commit
-       0a1ee96)
+     - not caught by its row, a listed miss. ``make fault-fastpass`` at
+       commit a8d60e2: the patched copy's fast pass at tt finished with a
+       worst error of 0.627 LSB against 0.479 LSB clean, and SUM fell to
+       -0.348 V against 0.061 V clean, past row sum_above_ground. The
+       bench then stopped with an error, because the model's hold deck
+       found the patched hold 55 mV from RAMP 10 ns after its step, and
+       the time constant fit needs at least 75 mV there. So every row of
+       the bench gave no value, which signoff counts as a failure, but no
+       row was missed on its figure
    * - Miller capacitor typed 2 um wide (``tests/faults/miller_cap_typed_short.patch``)
      - ota_phase_margin
      - not caught: 88 to 105 deg against 76 to 82 deg clean. A listed miss,
@@ -505,12 +539,11 @@ LVS again.
 
 The planted fault of the model, C_int drawn with one of its two plates
 (``tests/faults/cint_one_plate.patch``), fails model_inl in the faults
-check of the CI run of commit 4eda723 with 2041 to 2134 LSB at every
-corner, against at most 0.36 LSB clean.
+checks of the CI runs of commits 4eda723 and a8d60e2 with 2041 to 2134 LSB
+at every corner, against at most 0.36 LSB clean.
 
 7. Not run
 ==========
 
-The following were not run in this record: a ramp at reltol 1e-5 (the steps
-deck reruns itself at reltol 1e-5 in every run instead) and the fast pass
-from holds at 2.7 V with the 1.8 ns step.
+The following was not run in this record: a ramp at reltol 1e-5 (the steps
+deck reruns itself at reltol 1e-5 in every run instead).

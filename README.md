@@ -30,7 +30,7 @@ clock and a 0.3 V reference.
 Every block is on transistors of the kit, and tresa_core is drawn, passes
 DRC and LVS, and is simulated from its extraction wherever a bench holds it.
 The table gives each row of the specification with its figure at the worst
-corner of the CI run of commit 4eda723 (`.ci/run` on a clean clone, run
+corner of the CI run of commit a8d60e2 (`.ci/run` on a clean clone, run
 record section 4), its margin and its view: extracted means tresa_core from
 its layout with the other blocks as schematic. Every long run of that CI
 run finished, and every row is met. The datasheet (`doc/datasheet.rst`)
@@ -38,19 +38,19 @@ gives every corner.
 
 | Row | Limit | Worst figure | Corner | Margin | View | Status |
 |---|---|---|---|---|---|---|
-| fast_pass_error_tt | 3 LSB | 0.381 LSB | tt | 2.62 LSB | extracted | met |
-| fast_pass_error | 3 LSB | 0.432 LSB | slow_cold | 2.57 LSB | extracted | met |
+| fast_pass_error_tt | 3 LSB | 0.479 LSB | tt | 2.52 LSB | extracted | met |
+| fast_pass_error | 3 LSB | 0.499 LSB | slow_cold | 2.50 LSB | extracted | met |
 | fast_pass_cycles | 120 cycles | 112.5 cycles | every corner | 7.5 cycles | extracted | met |
-| power | 600 uW | 168 uW | tt | 432 uW | extracted | met |
+| power | 600 uW | 167 uW | tt | 433 uW | extracted | met |
 | ota_phase_margin | 55 deg | 74.8 deg | slow_cold | 19.8 deg | schematic | met |
 | bias_startup | 20 us | 8.34 us | slow_cold | 11.7 us | schematic | met |
 | fine_dnl | 0.5 LSB | 0.021 LSB | slow_cold | 0.48 LSB | extracted | met |
-| fine_dnl_mismatch | 0.5 LSB | 0.0019 LSB | tt, 10 samples | 0.50 LSB | extracted | met |
-| coarse_step | 1 LSB | -0.490 LSB | fast_hot | 0.51 LSB | extracted | met |
-| coarse_step_mismatch | 1 LSB | -0.774 LSB | tt, 10 samples | 0.23 LSB | extracted | met |
+| fine_dnl_mismatch | 0.5 LSB | 0.0018 LSB | tt, 10 samples | 0.50 LSB | extracted | met |
+| coarse_step | 1 LSB | -0.493 LSB | fast_hot | 0.51 LSB | extracted | met |
+| coarse_step_mismatch | 1 LSB | -0.675 LSB | tt, sample 3 of 10 | 0.33 LSB | extracted | met |
 | hold_droop_low | 4 LSB | 3.62 LSB | fast_hot | 0.38 LSB | schematic | met |
 | hold_droop_high | 4 LSB | 0.48 LSB | fast_hot | 3.52 LSB | schematic | met |
-| model_match | 1 LSB | 0.605 LSB | fast_hot | 0.40 LSB | model against extracted | met |
+| model_match | 1 LSB | 0.544 LSB | fast_hot | 0.46 LSB | model against extracted | met |
 | model_inl | 4 LSB | 0.359 LSB | fast_hot | 3.64 LSB | model | met |
 | model_inl_stretch (stretch) | 2 LSB | 0.359 LSB | fast_hot | 1.64 LSB | model | met |
 | noise_stretch (stretch) | 150 uV | 107 uV, an estimate | tt | 43 uV | extracted | met |
@@ -67,16 +67,16 @@ both gears at every corner.
 
 | Row | Limit | Worst figure | Corner | View | Status |
 |---|---|---|---|---|---|
-| sum_above_ground | at least -0.1 V | 0.051 V | fast_hot | extracted | met |
+| sum_above_ground | at least -0.1 V | 0.052 V | fast_hot | extracted | met |
 | lv_switch_rating | at most 1.32 V | 0.483 V | slow_cold | extracted | met |
-| gate_open_before_reset | at least 100 ns | 1000.6 ns | every corner | extracted | met |
+| gate_open_before_reset | at least 100 ns | 1000.1 ns | tt, slow_cold | extracted | met |
 | sum_settled_at_turn_off | within 1 mV | -0.21 mV | fast_hot | extracted | met |
 | vref_settled_at_turn_off | within 1 mV | -0.001 mV | tt | extracted | met |
-| switch_gap | at least 5 ns | 8.25 ns | fast_hot | extracted | met |
+| switch_gap | at least 5 ns | 8.24 ns | fast_hot | extracted | met |
 | ph1e_lead | at least 5 ns | 8.25 ns | fast_hot | extracted | met |
 | ph2_budget | at most 500 ns | 276 ns | slow_cold | extracted | met |
-| steps_reltol | at most 0.05 LSB | 0.0028 LSB | fast_hot | extracted | met |
-| core_coarse_step (tresa_core) | within 1 LSB | -0.488 LSB | fast_hot | extracted | met |
+| steps_reltol | at most 0.05 LSB | 0.0030 LSB | fast_hot | extracted | met |
+| core_coarse_step (tresa_core) | within 1 LSB | -0.489 LSB | fast_hot | extracted | met |
 | core_area (tresa_core) | at most 60000 um2 | 25262 um2 | | layout | met |
 
 tresa_core passes DRC and LVS (`signoff run signoff/tresa_core.toml`, SIGNOFF
@@ -152,11 +152,12 @@ everything it ran. Two longer
 runs are make targets whose results are kept in the run record:
 `make fastpass-high` (the fast pass from holds at 2.7 V) and
 `make fault-fastpass` (R_h typed ten times short, on a copy, which is meant
-to make fast_pass_error_tt fail, and is a listed miss: its worst error was
-0.52 LSB, with the deck of an earlier commit). The CI run of commit 4eda723
-took 2619 s on 8 cores and 4.53 h of CPU, 3.82 h of it in the 16 long runs
+to make fast_pass_error_tt fail, and is a listed miss: at commit a8d60e2
+its worst error was 0.627 LSB, and the bench then gave no value because the
+model's hold deck cannot fit the patched hold). The CI run of commit a8d60e2
+took 1964 s on 8 cores and 3.27 h of CPU, 2.61 h of it in the 16 long runs
 (run record, section 4), so on a machine of 2 cores it would take about
-2.3 h, past CI's two hours. The CPU stands in `signoff/pending`.
+1.7 h.
 
 `make schematic-png` prints the schematics of tresa_ota, tresa_hold and
 tresa_phase to `doc/sch_tresa_ota.png`, `doc/sch_tresa_hold.png` and
