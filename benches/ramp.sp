@@ -85,9 +85,10 @@ ipreset SUM 0 dc 0
 
 * time-step control
 xedges 0 step_edges t0=2u
-xgov   xdrive.xphase.d1_b VDDL 0 step_governor t0=2u
-xsensf xdrive.xphase.f_p2hn VDDL 0 step_sense t0=2u
-xsensc xdrive.xphase.c_p2hn VDDL 0 step_sense t0=2u
+xgov   0 step_governor t0=2u
+xbandd xdrive.xphase.d1_b   VDDL 0 step_band_governor t0=2u
+xbandf xdrive.xphase.f_p2hn VDDL 0 step_band_governor t0=2u
+xbandc xdrive.xphase.c_p2hn VDDL 0 step_band_governor t0=2u
 
 * corners every 0.1 ns over each 2 ns edge of the controls, which enter the
 * latches of the phase generator

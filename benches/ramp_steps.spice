@@ -29,12 +29,15 @@ redge  BE VSS 1meg
 * delay). Each part opens over 12 ns ahead of its clock edge and closes over
 * 4 ns.
 *
-* Window B, about 0.2 ns: while the RC node D1_B of the ph1e delay falls
-* through the threshold of the inverter after it (0.2 to 0.8 VDDL), in the
-* first 450 ns after a rising edge, where ph1e rises behind a slow input into
-* two cascaded gates and the ramp's stops fell. It follows the node, so it
-* lands where ph1e rises at every corner (70, 130 and 240 ns after the edge at
-* fast_hot, tt and slow_cold) and in every mismatch sample.
+* Window B, about 0.2 ns: while a node that it follows crosses 0.2 to 0.8
+* VDDL in the first 450 ns after a rising edge. It follows the RC node D1_B
+* of the ph1e delay, where ph1e rises behind a slow input into two cascaded
+* gates and the ramp's stops fell, at 70, 130 and 240 ns after the edge at
+* fast_hot, tt and slow_cold and in every mismatch sample. It also follows
+* the outputs of the SUM-switch gates' sense inverters (F_P2HN, C_P2HN),
+* which move about three times faster than the RC delays and release the
+* bottom-plate gate behind them, whose fast fall stopped a mismatch ramp
+* under window A's 1 ns steps.
 .func step_phase(t, t0) {(t - t0) - 1u*floor((t - t0)/1u)}
 .func step_rise(p, a) {(p < a) ? 0 : ((p < a + 4n) ? 0.5*(1 - cos(pi*(p - a)/4n)) : 1)}
 .func step_ramp(p, a) {(p < a) ? 0 : ((p < a + 12n) ? 0.5*(1 - cos(pi*(p - a)/12n)) : 1)}
@@ -42,32 +45,18 @@ redge  BE VSS 1meg
 .func step_win_b(p) {1 - step_rise(p, 446n) + step_ramp(p, 984n)}
 .func step_band(v, vddl) {(abs(v - 0.5*vddl) < 0.3*vddl) ? 0.5*(1 + cos(pi*(v - 0.5*vddl)/(0.3*vddl))) : 0}
 
-.subckt step_governor D1 VDDL VSS t0=0
+.subckt step_governor VSS t0=0
 .param wave_a=7.5n amp_a=0.036
-.param wave_b=3n   amp_b=0.3
-
-* governor A
 bga1   GA1 VSS v = 1 + {amp_a}*step_win_a(step_phase(time, {t0}))*(1 - cos(2*pi*time/{wave_a}))
 bga2   GA2 VSS v = 1 + {amp_a}*step_win_a(step_phase(time, {t0}))*sin(2*pi*time/{wave_a})
 cga1   GA1 VSS 1p
 cga2   GA2 VSS 1p
-
-* governor B
-bgb1   GB1 VSS v = 1 + {amp_b}*step_win_b(step_phase(time, {t0}))*step_band(v(D1), v(VDDL))*(1 - cos(2*pi*time/{wave_b}))
-bgb2   GB2 VSS v = 1 + {amp_b}*step_win_b(step_phase(time, {t0}))*step_band(v(D1), v(VDDL))*sin(2*pi*time/{wave_b})
-cgb1   GB1 VSS 1p
-cgb2   GB2 VSS 1p
 .ends step_governor
 
-* Sense governor, about 0.2 ns: while the output of a SUM-switch gate's
-* sense inverter (F_P2HN, C_P2HN) rises through 0.2 to 0.8 VDDL, in the
-* first 450 ns after a rising edge. That output moves about three times
-* faster than the RC delays and releases the bottom-plate gate behind it,
-* whose fast fall stopped a mismatch ramp under window A's 1 ns steps.
-.subckt step_sense SENSE VDDL VSS t0=0
-.param wave_s=3n amp_s=0.3
-bgs1   GS1 VSS v = 1 + {amp_s}*step_win_b(step_phase(time, {t0}))*step_band(v(SENSE), v(VDDL))*(1 - cos(2*pi*time/{wave_s}))
-bgs2   GS2 VSS v = 1 + {amp_s}*step_win_b(step_phase(time, {t0}))*step_band(v(SENSE), v(VDDL))*sin(2*pi*time/{wave_s})
-cgs1   GS1 VSS 1p
-cgs2   GS2 VSS 1p
-.ends step_sense
+.subckt step_band_governor NODE VDDL VSS t0=0
+.param wave_b=3n amp_b=0.3
+bgb1   GB1 VSS v = 1 + {amp_b}*step_win_b(step_phase(time, {t0}))*step_band(v(NODE), v(VDDL))*(1 - cos(2*pi*time/{wave_b}))
+bgb2   GB2 VSS v = 1 + {amp_b}*step_win_b(step_phase(time, {t0}))*step_band(v(NODE), v(VDDL))*sin(2*pi*time/{wave_b})
+cgb1   GB1 VSS 1p
+cgb2   GB2 VSS 1p
+.ends step_band_governor
