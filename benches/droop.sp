@@ -39,6 +39,11 @@ set num_threads=1
 save vdda vout_low vout_high vout_mid ramp_low ramp_high ramp_mid g_low
 tran 0.1n 4110u 0 200n
 
+* ---- start levels ----
+meas tran low_ic_v  find v(vout_low)  at=1n
+meas tran mid_ic_v  find v(vout_mid)  at=1n
+meas tran high_ic_v find v(vout_high) at=1n
+
 * ---- gate timing ----
 meas tran vdda_v  find v(vdda) at=10n
 let half_a = vdda_v / 2

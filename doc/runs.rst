@@ -347,7 +347,8 @@ log section 39. That run's ramps took 4.31 to 5.81 s a period and its fast
 passes 9.24 to 11.55 s, with more runs sharing the machine at its start.
 
 Three runs outside CI used the fast pass deck of commit ef5f9ae, which
-a8d60e2 leaves as it is, through ``signoff sim`` at tt, each finished:
+a8d60e2 leaves as it is, through ``signoff sim`` at tt on the extracted
+core, and each finished:
 
 .. list-table::
    :header-rows: 1
