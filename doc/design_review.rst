@@ -310,7 +310,8 @@ yet, and its row stands in ``signoff/pending`` until it is.
      - Run record, section 4: CPU and time points per period of every long
        run of the CI run of commit a8d60e2, and CI's price by bench. That
        CI run took 1964 s on 8 cores and 3.27 h of CPU, of which 2.61 h in
-       the 16 long runs, and every long run finished.
+       the 16 long runs, and every long run finished. The CI run of commit
+       7bf5216 gave the same figures in 2226 s and 3.81 h of CPU.
    * - precise-droop
      - 4 LSB over the 4.1 ms between precise refreshes on 4.5 pF is 2.6 pA
        against 15.8 pA today, and a narrower PMOS alone cannot settle.

@@ -340,6 +340,16 @@ tests), not split further.
 So CI is within 45 minutes on 8 cores and within 4 h of CPU. On a machine
 of 2 cores it would take about 1.7 h, within CI's two hours.
 
+A second ``.ci/run`` on a clean clone of commit 7bf5216, whose changes to
+the decks only regroup the ramp's step governors and add start prints to
+the droop deck, gave the same figures and the same time points in every
+one of its 16 long runs, and every run finished. It took 2226 s of wall
+time and 13,720 s (3.81 h) of CPU: 7,768 s in the ramps (4.88 to 6.50 s a
+period), 3,772 s in the fast passes (9.49 to 12.27 s a period) and 2,180 s
+in the rest. The same computation thus took 17% more CPU in one run than
+in the other on this virtual machine, so CI's margin to 4 h of CPU lies
+between 5% and 18%.
+
 The CI run of commit ef5f9ae, the leaner circuit before the ramp deck's
 sense governor, finished 15 of its 16 long runs. Mismatch sample 9 of the
 ramp stopped at 21.1079 us, and the governor that mends it is in failure

@@ -157,7 +157,8 @@ its worst error was 0.627 LSB, and the bench then gave no value because the
 model's hold deck cannot fit the patched hold). The CI run of commit a8d60e2
 took 1964 s on 8 cores and 3.27 h of CPU, 2.61 h of it in the 16 long runs
 (run record, section 4), so on a machine of 2 cores it would take about
-1.7 h.
+1.7 h. A second CI run, of commit 7bf5216, gave the same figures and took
+2226 s and 3.81 h of CPU for the same computation.
 
 `make schematic-png` prints the schematics of tresa_ota, tresa_hold and
 tresa_phase to `doc/sch_tresa_ota.png`, `doc/sch_tresa_hold.png` and
