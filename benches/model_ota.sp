@@ -30,7 +30,7 @@ rc2    NC2  C_P2  100
 rc2h   NC2H C_P2H 100
 rrst   NRST RSTH  100
 
-xcore  VDDA 0 VREF IB SUM RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core
+xcore  VDDA 0 VREF IB SUM RAMP RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core
 xbias  VDDA 0 IB tresa_bias
 cw_demux RAMP 0 200f
 

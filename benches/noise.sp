@@ -28,7 +28,7 @@ vref ref  0 dc 0.3 ac 1
 rref ref  vref 1k
 
 xbias  vdda 0 ib  tresa_bias
-xcore  vdda 0 vref ib sum ramp f_p1 f_p1e f_p2 f_p2h c_p1 c_p1e c_p2 c_p2h rsth  tresa_core
+xcore  vdda 0 vref ib sum ramp ramp f_p1 f_p1e f_p2 f_p2h c_p1 c_p1e c_p2 c_p2h rsth  tresa_core
 * the select latches stand open, as they are in ph1
 xdemux ramp sel0 0 0 0 0 0 0 0 vddl
 +      vout0 vout1 vout2 vout3 vout4 vout5 vout6 vout7 vddl vdda 0  tresa_demux

@@ -53,7 +53,7 @@ def netlist():
         "* ---------------------------------------------------------------------------",
         "",
         "xbias   VDDA VSS IB tresa_bias",
-        wrap("xcore   VDDA VSS VREF IB SUM RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core"),
+        wrap("xcore   VDDA VSS VREF IB SUM RAMP RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH tresa_core"),
         wrap(" ".join(["xdemux  RAMP", *selects, "LATCH", *outputs, "VDDL VDDA VSS tresa_demux"])),
         "",
         "* ---------------------------------------------------------------------------",
