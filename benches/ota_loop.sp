@@ -1,35 +1,20 @@
-ota_loop: loop gain of the integrator around tresa_ota
+ota_loop: loop gain of the integrator, broken between OTA_OUT and RAMP
 * ---------------------------------------------------------------------------
 * ota_loop.sp    Integrator loop gain, phase margin and DC gain
 * ---------------------------------------------------------------------------
 
 .include $ROOT/netlist/tresa_array.spice
+.include $ROOT/netlist/tresa_core.spice
 .include $ROOT/netlist/tresa_demux.spice
-
-* ---------------------------------------------------------------------------
-* Core with the loop opened at the OTA output
-* ---------------------------------------------------------------------------
-* This is tresa_core with the OTA output (OA) brought out apart from RAMP, so
-* that the probe can sit in series between them. Its contents and wire loads
-* must follow netlist/tresa_core.spice.
-.subckt core_opened VDDA VDDL VSS VREF IB SUM OA RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH
-xarray  VREF SUM VSS F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H  tresa_array
-xcint   SUM RAMP RSTH VSS                                              tresa_cint
-xota    VDDA VSS VREF SUM OA IB                                        tresa_ota
-xcdec   VREF VSS cap_cmim w=30e-6 l=30e-6
-cw_sum   SUM   VSS 30f
-cw_ramp  RAMP  VSS 60f
-cw_vref  VREF  VSS 40f
-cw_rsth  RSTH  VSS 20f
-cw_ib    IB    VSS 20f
-.ends core_opened
 
 * ---------------------------------------------------------------------------
 * Loop with its bias, demultiplexer and drivers
 * ---------------------------------------------------------------------------
+* The core's OTA output (OTA_OUT) and C_int's plate (RAMP) are ports of their
+* own, so the probe sits in series between them outside the core.
 .subckt loop_body VDDA VDDL VSS REF SUM OA RAMP NF1 NF1E NF2 NF2H NC1 NC1E NC2 NC2H NRST NSEL
 xbias  VDDA VSS IB  tresa_bias
-xcore  VDDA VDDL VSS VREF IB SUM OA RAMP F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH  core_opened
+xcore  VDDA VSS VREF IB SUM RAMP OA F_P1 F_P1E F_P2 F_P2H C_P1 C_P1E C_P2 C_P2H RSTH  tresa_core
 * the select latches stand open, as they are in ph1
 xdemux RAMP SEL0 VSS VSS VSS VSS VSS VSS VSS VDDL
 +      VOUT0 VOUT1 VOUT2 VOUT3 VOUT4 VOUT5 VOUT6 VOUT7 VDDL VDDA VSS  tresa_demux
