@@ -8,6 +8,8 @@ import math
 import os
 import sys
 
+LSB = 2.4 / 4096
+
 
 class LevelError(Exception):
     """A table that is missing, short or unreadable."""
@@ -37,6 +39,13 @@ def read_table(path, rows=None):
     if rows is not None and sorted(table) != list(range(rows)):
         raise LevelError(f"{path}: expected rows 0 to {rows - 1}, got {len(table)} rows")
     return table
+
+
+def step_error_pct(step):
+    """A fine step in volts against the nominal LSB, in percent."""
+    if not (math.isfinite(step) and step > 0):
+        raise LevelError(f"the fine step is {step:.3g} V")
+    return (step / LSB - 1) * 100
 
 
 def run_folder():

@@ -34,7 +34,7 @@ preset that misses its level by more than PRESET_TOLERANCE_LSB fails the run.
 
 import sys
 
-from levels import LevelError, main, read_table
+from levels import LevelError, main, read_table, step_error_pct
 
 PERIODS = 109
 DNL_WINDOWS = {"bottom": range(3, 35), "middle": range(40, 72), "top": range(77, 109)}
@@ -76,7 +76,7 @@ def figures(levels):
 
     result = [("dnl_lsb", max(abs(error) for errors in dnl.values() for error in errors))]
     result += [(f"dnl_{name}_lsb", max(abs(error) for error in errors)) for name, errors in dnl.items()]
-    result += [("mean_step_uv", mean * 1e6)]
+    result += [("mean_step_uv", mean * 1e6), ("fine_step_err_pct", step_error_pct(mean))]
     for name, period in COARSE_STEPS.items():
         window = windows[name]
         coarse = levels[period] - levels[period - 1]

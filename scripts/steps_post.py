@@ -20,7 +20,7 @@ import math
 import os
 import sys
 
-from levels import LevelError, main
+from levels import LevelError, main, step_error_pct
 
 PERIOD = 1e-6
 FIRST_EDGE = 2e-6
@@ -170,7 +170,8 @@ def figures(main_run, tight_run):
     """[(name, value)] of the bench."""
     times, columns = main_run
     fine, coarse_err = step_figures(times, columns)
-    result = [("fine_step_uv", fine * 1e6), ("coarse_err_lsb", coarse_err)]
+    result = [("fine_step_uv", fine * 1e6), ("fine_step_err_pct", step_error_pct(fine))]
+    result += [("coarse_err_lsb", coarse_err)]
     for gear in ("fine", "coarse"):
         sum_exc, vref_exc, terms = gear_figures(times, columns, gear, fine)
         result += [("sum_exc_mv", sum_exc), ("vref_exc_mv", vref_exc)]

@@ -82,6 +82,22 @@ class RampTest(unittest.TestCase):
         self.assertAlmostEqual((levels[76] - 0.3) / LSB, 4033, places=6)
         self.assertAlmostEqual((levels[108] - 0.3) / LSB, 4065, places=6)
 
+    def test_fine_step_error_against_the_nominal_lsb(self):
+        # the mean fine step 4% high, 1.5% low and doubled, against 2.4 V / 4096
+        nominal = 2.4 / 4096
+        for scale, expected in ((1.04, 4.0), (0.985, -1.5), (2.0, 100.0)):
+            step = scale * nominal
+            found = as_dict(ramp_post.figures(ideal_ramp(step=step, coarse=64 * step)))["fine_step_err_pct"]
+            self.assertEqual(len(found), 1)
+            self.assertAlmostEqual(found[0], expected, places=6)
+
+    def test_fine_step_error_follows_the_mean_of_the_windows(self):
+        # one step 0.96 LSB wide in the middle window lifts the mean by 0.01 %
+        nominal = 2.4 / 4096
+        levels = ideal_ramp(step=nominal, coarse=64 * nominal, changes={50: 0.96 * nominal})
+        found = as_dict(ramp_post.figures(levels))["fine_step_err_pct"][0]
+        self.assertAlmostEqual(found, 0.96 / 96 * 100, places=6)
+
     def test_one_wide_step_in_each_order(self):
         # 0.4 LSB wider step at the bottom and 0.2 LSB at the top, then swapped
         for first, second in ((0.4, 0.2), (0.2, 0.4)):
@@ -244,6 +260,7 @@ class TableTest(unittest.TestCase):
             self.assertEqual(done.returncode, 0)
             self.assertEqual(done.stdout.count("coarse_err_lsb = "), 2)
             self.assertIn("dnl_lsb = ", done.stdout)
+            self.assertEqual(done.stdout.count("fine_step_err_pct = "), 1)
 
             write_table(folder, "held.txt", FastPassTest().held({1930: -1.5}))
             done = self.run_script("fastpass_post.py", folder)

@@ -16,7 +16,7 @@ CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, SCRIPTS)
 
 import steps_post  # noqa: E402
-from levels import LevelError  # noqa: E402
+from levels import LevelError, step_error_pct  # noqa: E402
 
 LSB = 586e-6
 VDDL, VDDA, LEVEL = 1.2, 3.3, 0.3
@@ -141,6 +141,23 @@ class StepsTest(unittest.TestCase):
         self.assertAlmostEqual(figures["coarse_err_lsb"][0], 0, places=6)
         self.assertEqual(figures["tol_diff_lsb"], [0])
 
+    def test_fine_step_error_against_the_nominal_lsb(self):
+        # 2.4 V / 4096 is 585.9375 uV; a step 5% high, 3% low and doubled
+        nominal = 2.4 / 4096
+        for scale, expected in ((1.05, 5.0), (0.97, -3.0), (2.0, 100.0)):
+            step = scale * nominal
+            run = synthetic(steps={**{k: step for k in range(2, 6)}, **{k: 64 * step for k in range(6, 10)}})
+            figures = as_dict(steps_post.figures(run, run))
+            self.assertEqual(len(figures["fine_step_err_pct"]), 1)
+            self.assertAlmostEqual(figures["fine_step_err_pct"][0], expected, places=6)
+        figures = as_dict(steps_post.figures(self.clean, self.clean))
+        self.assertAlmostEqual(figures["fine_step_err_pct"][0], (586e-6 / nominal - 1) * 100, places=6)
+
+    def test_fine_step_error_of_a_bad_step_fails(self):
+        for step in (0.0, -585.9375e-6, float("nan"), float("inf")):
+            with self.assertRaises(LevelError):
+                step_error_pct(step)
+
     def test_coarse_error_sign(self):
         for error in (0.5, -0.75):
             run = synthetic(steps={**{k: LSB for k in range(2, 6)}, **{k: (64 + error) * LSB for k in range(6, 10)}})
@@ -206,6 +223,7 @@ class StepsFileTest(unittest.TestCase):
             done = self.run_script(folder)
             self.assertEqual(done.returncode, 0, done.stderr)
             self.assertEqual(done.stdout.count("sum_exc_mv = "), 2)
+            self.assertEqual(done.stdout.count("fine_step_err_pct = "), 1)
             self.assertIn("tol_diff_lsb = 0\n", done.stdout)
 
             shutil.copy(os.path.join(CASES, "steps_garbled.txt"), os.path.join(folder, "steps_tight.txt"))
