@@ -239,6 +239,11 @@ def main():
     params, figures = model_parameters(env)
     ramp = read_table(run_model(folder, params, "ramp", os.path.join(folder, "model_ramp.txt")), 4096)
     figures.append(("inl_lsb", mf.inl_lsb(ramp)))
+
+    # last code against the output range
+    block = dict(figures)
+    last, margin = mf.range_margin(ramp, block["ramp_max_v"], block["reset_level_v"], block["fine_step_uv"] * 1e-6)
+    figures += [("code_4095_v", last), ("range_margin_mv", margin)]
     return print_figures(figures, [])
 
 

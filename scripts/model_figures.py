@@ -29,6 +29,8 @@ PEDESTAL_DELAY = 300e-9
 LOOP_GAIN_MIN = 100.0
 RANGE_FROM = 1.5
 TABLE_SPACING = 0.05
+LAST_CODE = 4095
+CLIP_TOLERANCE = 1e-6
 
 
 # ---------------------------------------------------------------------------
@@ -299,6 +301,28 @@ def inl_lsb(levels):
     if step <= 0:
         raise LevelError("the ramp falls")
     return max(abs(levels[code] - low - step * code) for code in codes) / LSB
+
+
+def range_margin(levels, ramp_max, reset_level, fine_step):
+    """(level of the last code, the OTA's output range less that level in mV) of the model's precise ramp.
+
+    The model holds RAMP at ramp_max once a step would take it past, so a
+    clipped ramp would read a margin of exactly 0. A clipped ramp takes the
+    line from the reset level through the measured fine step instead, and
+    never less than ramp_max, so that its margin is at most 0 and tells how
+    far the last code lies beyond the range.
+    """
+    if sorted(levels) != list(range(LAST_CODE + 1)):
+        raise LevelError(f"the ramp has {len(levels)} levels, not codes 0 to {LAST_CODE}")
+    if not all(math.isfinite(value) for value in (ramp_max, reset_level, fine_step)) or fine_step <= 0:
+        raise LevelError(f"output range {ramp_max:.3g} V, reset level {reset_level:.3g} V, fine step {fine_step:.3g} V")
+    top = max(levels.values())
+    if top > ramp_max + CLIP_TOLERANCE:
+        raise LevelError(f"the ramp reaches {top:.6f} V, above the output range at {ramp_max:.6f} V")
+    last = levels[LAST_CODE]
+    if top >= ramp_max - CLIP_TOLERANCE:
+        last = max(ramp_max, reset_level + LAST_CODE * fine_step)
+    return last, (ramp_max - last) * 1e3
 
 
 # ---------------------------------------------------------------------------

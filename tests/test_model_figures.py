@@ -12,7 +12,7 @@ CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 
 import model_figures as mf  # noqa: E402
-from levels import LevelError  # noqa: E402
+from levels import LevelError, read_table  # noqa: E402
 
 LSB = mf.LSB
 CINT = 12.6e-12
@@ -262,6 +262,66 @@ class ComparisonTest(unittest.TestCase):
         del levels[17]
         with self.assertRaises(LevelError):
             mf.inl_lsb(levels)
+
+
+def precise_ramp(step, ramp_max=None):
+    """Levels of codes 0 to 4095 from 0.3 V, held at ramp_max as the model holds them."""
+    levels = {code: 0.3 + code * step for code in range(mf.LAST_CODE + 1)}
+    if ramp_max is not None:
+        levels = {code: min(level, ramp_max) for code, level in levels.items()}
+    return levels
+
+
+class RangeMarginTest(unittest.TestCase):
+
+    def test_margin_of_a_ramp_inside_the_range(self):
+        # code 4095 at 2.6994 V, and at 2.8194 V with a step 5% high
+        for scale, ramp_max in ((1.0, 2.8), (1.05, 2.9), (1.05, 2.85)):
+            level = 0.3 + 4095 * scale * LSB
+            last, margin = mf.range_margin(precise_ramp(scale * LSB), ramp_max, 0.3, scale * LSB)
+            self.assertAlmostEqual(last, level, places=9)
+            self.assertAlmostEqual(margin, (ramp_max - level) * 1e3, places=6)
+        self.assertAlmostEqual(mf.range_margin(precise_ramp(LSB), 2.8, 0.3, LSB)[1], 100.5859375, places=6)
+
+    def test_unclipped_ramp_gives_its_own_level(self):
+        # the fine step given is only for a clipped ramp
+        last, margin = mf.range_margin(precise_ramp(LSB), 2.8, 0.3, 2 * LSB)
+        self.assertAlmostEqual(last, 0.3 + 4095 * LSB, places=9)
+        self.assertGreater(margin, 100)
+
+    def test_clipped_ramp_is_extrapolated_and_never_passes(self):
+        # a step 5% high reaches 2.8194 V; held at 2.75 V it would read a margin of 0
+        for ramp_max in (2.75, 2.6):
+            levels = precise_ramp(1.05 * LSB, ramp_max)
+            self.assertEqual(levels[mf.LAST_CODE], ramp_max)
+            last, margin = mf.range_margin(levels, ramp_max, 0.3, 1.05 * LSB)
+            self.assertAlmostEqual(last, 0.3 + 4095 * 1.05 * LSB, places=9)
+            self.assertAlmostEqual(margin, (ramp_max - 0.3 - 4095 * 1.05 * LSB) * 1e3, places=6)
+            self.assertLess(margin, -69)
+
+    def test_clipped_ramp_below_its_line_reads_zero(self):
+        # a measured step lower than the ramp's own still gives no positive margin
+        levels = precise_ramp(1.05 * LSB, 2.75)
+        last, margin = mf.range_margin(levels, 2.75, 0.3, 0.9 * LSB)
+        self.assertEqual((last, margin), (2.75, 0.0))
+
+    def test_ramp_past_the_range_or_with_bad_parameters_fails(self):
+        with self.assertRaises(LevelError):
+            mf.range_margin(precise_ramp(LSB), 2.5, 0.3, LSB)
+        for ramp_max, reset, step in ((2.8, 0.3, 0.0), (2.8, 0.3, -LSB), (float("nan"), 0.3, LSB),
+                                      (2.8, float("nan"), LSB), (2.8, 0.3, float("inf"))):
+            with self.assertRaises(LevelError):
+                mf.range_margin(precise_ramp(LSB), ramp_max, reset, step)
+
+    def test_short_or_garbled_ramp_fails(self):
+        levels = precise_ramp(LSB)
+        del levels[mf.LAST_CODE]
+        with self.assertRaises(LevelError):
+            mf.range_margin(levels, 2.8, 0.3, LSB)
+        with self.assertRaises(LevelError):
+            mf.range_margin({}, 2.8, 0.3, LSB)
+        with self.assertRaises(LevelError):
+            read_table(os.path.join(CASES, "model_ramp_garbled.txt"))
 
 
 class ParamLinesTest(unittest.TestCase):
