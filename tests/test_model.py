@@ -15,7 +15,7 @@ CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from levels import read_table  # noqa: E402
-from model_figures import LSB, inl_lsb  # noqa: E402
+from model_figures import LSB, inl_lsb, range_margin  # noqa: E402
 
 SOURCES = ("rtl/tresa_seq.sv", "model/tresa_model.sv", "model/tresa_model_runs.sv")
 FAST_CODES = (0, 644, 1930, 3213, 4002)
@@ -139,6 +139,16 @@ class ModelTest(unittest.TestCase):
 
         result, out = self.run_model(params(ramp_max=RESET + 4095 * LSB + 0.05), run="ramp")
         self.assertAlmostEqual(inl_lsb(read_table(out, 4096)), 0, delta=0.01)
+
+    def test_range_margin_of_the_model_ramp(self):
+        # 80 mV above code 4095, then a range that clips the ramp at 2.0 V
+        top = RESET + 4095 * LSB
+        for ramp_max, expected in ((top + 0.08, 80.0), (2.0, (2.0 - top) * 1e3)):
+            result, out = self.run_model(params(ramp_max=ramp_max), run="ramp")
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            last, margin = range_margin(read_table(out, 4096), ramp_max, RESET, LSB)
+            self.assertAlmostEqual(last, top, delta=1e-6)
+            self.assertAlmostEqual(margin, expected, delta=1e-3)
 
     def test_bad_parameter_files_fail(self):
         for name in ("model_params_garbled.txt", "model_params_missing.txt", "model_params_unknown.txt",
