@@ -274,36 +274,42 @@ via 4 $xf [expr {$yf - 5.3}]
 rect m7 [expr {$xf - 1.0}] $y_exit [expr {$xf + 1.0}] [expr {$yf + 5.4}]
 vwire 4 $xf $y_exit [expr {$yf - 4.8}] 1.0
 
-# Dummy ring: Metal5 band around the array, each dummy's top plate tied
-# to its bottom plate by a TopVia1 in the band
-set ring_x1 [expr {$west - $plate - $ring}]
-set ring_x2 [expr {$east + $plate + $ring}]
-set ring_y1 [expr {[unit_y 0] - $plate - $ring}]
-set ring_y2 [expr {$y_north + $plate + $ring}]
-rect m5 $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring}]
-rect m5 $ring_x1 [expr {$ring_y2 - $ring}] $ring_x2 $ring_y2
-rect m5 $ring_x1 $ring_y1 [expr {$ring_x1 + $ring}] $ring_y2
-rect m5 [expr {$ring_x2 - $ring}] $ring_y1 $ring_x2 $ring_y2
-set band [expr {$plate + $ring / 2.0}]
-for {set row 0} {$row < $rows} {incr row} {
-    for {set col 0} {$col < $cols} {incr col} {
-        if {[gear $row $col] ne "dummy"} continue
-        set x [unit_x $col]
-        set y [unit_y $row]
-        if {$row == 0} {
-            set vx $x; set vy [expr {$y - $band}]
-        } elseif {$row == $last_row} {
-            set vx $x; set vy [expr {$y + $band}]
-        } elseif {$col == 0} {
-            set vx [expr {$x - $band}]; set vy $y
-        } else {
-            set vx [expr {$x + $band}]; set vy $y
+# Dummy ring: Metal5 band around a grid of units, each dummy's top plate
+# tied to its bottom plate by a TopVia1 in the band. Returns the band's box.
+proc dummy_ring {rows cols} {
+    global plate ring
+    set x1 [expr {[unit_x 0] - $plate - $ring}]
+    set x2 [expr {[unit_x [expr {$cols - 1}]] + $plate + $ring}]
+    set y1 [expr {[unit_y 0] - $plate - $ring}]
+    set y2 [expr {[unit_y [expr {$rows - 1}]] + $plate + $ring}]
+    rect m5 $x1 $y1 $x2 [expr {$y1 + $ring}]
+    rect m5 $x1 [expr {$y2 - $ring}] $x2 $y2
+    rect m5 $x1 $y1 [expr {$x1 + $ring}] $y2
+    rect m5 [expr {$x2 - $ring}] $y1 $x2 $y2
+    set band [expr {$plate + $ring / 2.0}]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            set x [unit_x $col]
+            set y [unit_y $row]
+            if {$row == 0} {
+                set vx $x; set vy [expr {$y - $band}]
+            } elseif {$row == $rows - 1} {
+                set vx $x; set vy [expr {$y + $band}]
+            } elseif {$col == 0} {
+                set vx [expr {$x - $band}]; set vy $y
+            } elseif {$col == $cols - 1} {
+                set vx [expr {$x + $band}]; set vy $y
+            } else {
+                continue
+            }
+            rect m6 [expr {min($x, $vx) - 0.82}] [expr {min($y, $vy) - 0.82}] \
+                [expr {max($x, $vx) + 0.82}] [expr {max($y, $vy) + 0.82}]
+            via 5 $vx $vy
         }
-        rect m6 [expr {min($x, $vx) - 0.82}] [expr {min($y, $vy) - 0.82}] \
-            [expr {max($x, $vx) + 0.82}] [expr {max($y, $vy) + 0.82}]
-        via 5 $vx $vy
     }
+    return [list $x1 $y1 $x2 $y2]
 }
+lassign [dummy_ring $rows $cols] ring_x1 ring_y1 ring_x2 ring_y2
 
 # ---------------------------------------------------------------------------
 # Switch sets below the array, coarse at the west and fine at the east
@@ -401,38 +407,93 @@ stack $x_vss $y_ring 3 5
 vwire 3 $x_vss [lindex $taps 0] $y_ring
 
 # ---------------------------------------------------------------------------
-# C_int plates side by side, reset switch below
+# C_int of 512 units, dummy ring, reset switch below the east end
 # ---------------------------------------------------------------------------
 
-set cint_size 64.8
-set plate_cint [cap_cell $cint_size]
+# The units, straps, trunks and pitch are those of the input array, so that
+# C_int / Cu stays 512 over the capacitor corners
+set cint_rows  18
+set cint_cols  34
+set y_channel  -7.5
+
 cellname create tresa_cint
 load tresa_cint
 
-set half [expr {$cint_size / 2.0}]
-set cint_pitch [expr {$cint_size + 1.2}]
-place $plate_cint 0 0
-place $plate_cint $cint_pitch 0
-rect m6 [expr {$half - 0.5}] [expr {0.2 - $half}] [expr {$cint_pitch - $half + 0.5}] [expr {$half - 0.2}]
+set c_east  [unit_x [expr {$cint_cols - 1}]]
+set c_north [unit_y [expr {$cint_rows - 1}]]
+proc cint_dummy {row col} {
+    global cint_rows cint_cols
+    return [expr {$row == 0 || $col == 0 || $row == $cint_rows - 1 || $col == $cint_cols - 1}]
+}
 
-set y_reset [expr {-$half - 4.5}]
-set r [mos sg13_hv_nmos 2.0 0.45 1 0 $y_reset]
+for {set row 0} {$row < $cint_rows} {incr row} {
+    for {set col 0} {$col < $cint_cols} {incr col} {
+        set x [unit_x $col]
+        set y [unit_y $row]
+        place $unit $x $y
+        if {![cint_dummy $row $col]} {
+            rect m6 [expr {$x - 0.82}] [expr {$y + 1.0}] [expr {$x + 0.82}] [expr {$y + [lindex $top_trunk 0]}]
+            rect m5 [expr {$x - 0.5}] [expr {$y - $plate + 0.1}] [expr {$x + 0.5}] [expr {$y + [lindex $bottom_trunk 1]}]
+        }
+    }
+}
+
+# Trunks, SUM on TopMetal1 and RAMP on Metal5
+for {set row 1} {$row < $cint_rows - 1} {incr row} {
+    set y [unit_y $row]
+    set yt1 [expr {$y + [lindex $top_trunk 0]}]
+    set yt2 [expr {$y + [lindex $top_trunk 1]}]
+    set yb1 [expr {$y + [lindex $bottom_trunk 0]}]
+    set yb2 [expr {$y + [lindex $bottom_trunk 1]}]
+    rect m6 -1.0 $yt1 [expr {$c_east + 1.0}] $yt2
+    rect m5 -0.5 $yb1 [expr {$c_east + 0.5}] $yb2
+    foreach x [list 0.0 $c_east] {
+        via 6 $x [expr {($yt1 + $yt2) / 2.0}]
+        via 4 $x [expr {($yb1 + $yb2) / 2.0}]
+    }
+}
+
+# Spines on both sides, SUM on TopMetal2 and RAMP on Metal4, joined over the
+# top row. The east ones go on down past the ring.
+set y_ramp_exit -21.2
+rect m7 -1.0 [expr {[unit_y 1] + 3.5}] 1.0 [expr {$c_north + 1.0}]
+rect m7 [expr {$c_east - 1.0}] [expr {$y_channel - 1.0}] [expr {$c_east + 1.0}] [expr {$c_north + 1.0}]
+rect m7 -1.0 [expr {$c_north - 1.0}] [expr {$c_east + 1.0}] [expr {$c_north + 1.0}]
+rect m4 -0.5 [expr {$c_north - 0.5}] [expr {$c_east + 0.5}] [expr {$c_north + 0.5}]
+vwire 4 0.0 [expr {[unit_y 1] - 5.8}] [expr {$c_north + 0.5}] 1.0
+vwire 4 $c_east $y_ramp_exit [expr {$c_north + 0.5}] 1.0
+
+lassign [dummy_ring $cint_rows $cint_cols] c_ring_x1 c_ring_y1 c_ring_x2 c_ring_y2
+
+# SUM channel below the ring, on TopMetal2 west from the east spine
+set x_channel [expr {$c_east - 20.0}]
+rect m7 $x_channel [expr {$y_channel - 1.0}] [expr {$c_east + 1.0}] [expr {$y_channel + 1.0}]
+
+# Reset switch between the channel and the RAMP spine, its tap tied up to
+# the ring
+set x_reset [expr {$c_east - 12.0}]
+set r [mos sg13_hv_nmos 2.0 0.45 1 $x_reset -13.0]
 set y_ramp [lindex [dict get $r near] 2]
 set y_sum [lindex [dict get $r far] 2]
 set y_rsth [lindex [dict get $r gate] 2]
-hwire 2 -3.0 0.5 $y_ramp
-hwire 2 0.5 4.0 $y_sum
-hwire 2 -6.0 0.5 $y_rsth
-stack -2.6 $y_ramp 2 5
-rect m5 -2.9 $y_ramp -2.3 [expr {-$half - 0.4}]
-stack 3.4 $y_sum 2 6
-rect m6 2.58 $y_sum 4.22 [expr {-$half + 0.5}]
-tap -6.0 4.5 [expr {$y_sum - 1.2}] hvpsd
+set y_tap [expr {$y_sum - 1.2}]
+set x_sum_link [expr {$x_reset + 4.0}]
+set x_tap_link [expr {$x_reset - 5.0}]
+hwire 2 [expr {$x_reset - 0.3}] [expr {$c_east + 0.3}] $y_ramp
+hwire 2 [expr {$x_reset - 0.3}] [expr {$x_sum_link + 0.3}] $y_sum
+hwire 2 [expr {$x_reset - 6.0}] [expr {$x_reset + 0.5}] $y_rsth
+stack $c_east $y_ramp 2 4
+via 2 $x_sum_link $y_sum 0.3
+vwire 3 $x_sum_link [expr {$y_sum - 0.15}] $y_channel
+stack $x_sum_link $y_channel 3 7
+tap [expr {$x_reset - 6.0}] [expr {$x_reset + 4.5}] $y_tap hvpsd
+stack $x_tap_link $y_tap 1 5
+rect m5 [expr {$x_tap_link - 0.3}] $y_tap [expr {$x_tap_link + 0.3}] [expr {$c_ring_y1 + 0.5}]
 
-pin SUM 6 [expr {$cint_pitch / 2.0}] 0
-pin RAMP 5 [expr {-$half - 0.3}] 0
-pin RSTH 2 -5.8 $y_rsth
-pin VSS 1 -5.8 [expr {$y_sum - 1.2}]
+pin SUM 7 [expr {$x_channel + 1.0}] $y_channel
+pin RAMP 4 $c_east [expr {$y_ramp_exit + 0.2}]
+pin RSTH 2 [expr {$x_reset - 5.8}] $y_rsth
+pin VSS 1 [expr {$x_reset - 5.8}] $y_tap
 
 # ---------------------------------------------------------------------------
 # OTA rows around a channel of Metal4 tracks, Miller capacitors east
@@ -591,21 +652,27 @@ foreach d $drops {
     lappend track_x($net) $x
 }
 
-# Miller capacitors, bottom plates on their tracks, top plates to OUT
+# Miller capacitors stacked at the east end, bottom plates on their tracks,
+# top plates to OUT. ZP drops to the lower plate on Metal5 west of the upper.
 set miller_pitch 22.4
 set x_miller [expr {max($n_end, $p_end) + 14.0}]
 set y_miller [expr {($track_y(VSS) + $track_y(VDDA)) / 2.0}]
+set y_miller_low [expr {$y_miller - $miller_pitch}]
 place $mim_miller $x_miller $y_miller
-place $mim_miller [expr {$x_miller + $miller_pitch}] $y_miller
+place $mim_miller $x_miller $y_miller_low
+set x_zp [expr {$x_miller - 11.6}]
 lappend track_x(ZX) $x_miller
-lappend track_x(ZP) [expr {$x_miller + $miller_pitch}]
+lappend track_x(ZP) $x_zp
 via 4 $x_miller $track_y(ZX)
-via 4 [expr {$x_miller + $miller_pitch}] $track_y(ZP)
+via 4 $x_zp $track_y(ZP)
+rect m5 [expr {$x_zp - 0.3}] [expr {$y_miller_low - 0.3}] [expr {$x_zp + 0.3}] $track_y(ZP)
+rect m5 [expr {$x_zp - 0.3}] [expr {$y_miller_low - 0.3}] [expr {$x_miller - 9.0}] [expr {$y_miller_low + 0.3}]
 set x_out [expr {$x_miller - 12.5}]
 lappend track_x(OUT) $x_out
 stack $x_out $track_y(OUT) 4 6
-rect m6 [expr {$x_out - 0.82}] [expr {$y_miller - 0.82}] [expr {$x_miller + $miller_pitch}] [expr {$y_miller + 0.82}]
+rect m6 [expr {$x_out - 0.82}] [expr {$y_miller - 0.82}] [expr {$x_miller + 0.82}] [expr {$y_miller + 0.82}]
 rect m6 [expr {$x_out - 0.82}] [expr {$y_miller - 0.82}] [expr {$x_out + 0.82}] $track_y(OUT)
+rect m6 [expr {$x_miller - 0.82}] $y_miller_low [expr {$x_miller + 0.82}] $y_miller
 
 # Ports on the west ends of their tracks
 set x_pins -3.0
@@ -619,35 +686,38 @@ foreach net $tracks {
 }
 
 # ---------------------------------------------------------------------------
-# Core, C_int east of the array and the OTA below C_int
+# Core, C_int over the input array and the OTA
 # ---------------------------------------------------------------------------
 
 set decap [cap_cell 30.0]
 cellname create tresa_core
 load tresa_core
 
-# Block places, VREF decoupling plate below the array's east end
+# Block places. C_int's ring sits 1 um above the input array's ring, and the
+# OTA and the VREF decoupling plate east of the input array below C_int.
 set x_bus      98.2
 set x_blocks   [expr {$x_bus + 2.8}]
-set cint_x     [expr {$x_blocks + $half + 0.6}]
-set cint_y     [expr {$ring_y2 - $half - 0.6}]
-set y_cint_tap [expr {$cint_y + $y_sum - 1.2}]
+set cint_y     [expr {$ring_y2 + 1.0 - $c_ring_y1}]
 set ota_x      [expr {$x_blocks - $x_pins + 0.2}]
-set ota_y      [expr {$y_cint_tap - 3.0 - $y_tap_p - 1.0}]
-set decap_x    [expr {$x_bus - 16.0}]
-set decap_y    -31.0
+set ota_y      20.0
+set y_vss      [lindex $rails(C_VSS) 0]
+set decap_x    [expr {$x_blocks + 20.0}]
+set decap_y    [expr {$y_vss + 15.0}]
 place tresa_array 0 0
-place tresa_cint $cint_x $cint_y
+place tresa_cint 0 $cint_y
 place tresa_ota $ota_x $ota_y
 place $decap $decap_x $decap_y
 
+# The two dummy rings joined into one VSS band
+rect m5 $ring_x1 [expr {$ring_y2 - 0.5}] $ring_x2 [expr {$cint_y + $c_ring_y1 + 0.5}]
+
 # Metal3 columns, Metal4 lines across to the switch rails and the OTA
 set i 0
-foreach net {VSS OUT INP INN} {
+foreach net {VSS INP INN} {
     set column($net) [expr {$x_bus + 0.7 * $i}]
     incr i
 }
-foreach net {INN INP OUT VSS} {
+foreach net {INN INP VSS} {
     set track($net) [expr {$track_y($net) + $ota_y}]
     hwire 4 [expr {$column($net) - 0.2}] [expr {$x_pins + $ota_x}] $track($net)
     via 3 $column($net) $track($net)
@@ -661,32 +731,29 @@ foreach {net y} [list INN $y_sum_rail INP $y_vref_rail VSS $y_vss] {
     via 3 $column($net) $y
 }
 
-# SUM to the C_int top plates
-set y_top -12.0
-vwire 3 $column(INN) $track(INN) $y_top
-stack $column(INN) $y_top 3 6
-set x_entry [expr {$cint_x - $half + 3.5}]
-rect m6 [expr {$column(INN) - 0.82}] [expr {$y_top - 0.82}] [expr {$x_entry + 0.82}] [expr {$y_top + 0.82}]
-rect m6 [expr {$x_entry - 0.82}] [expr {$y_top - 0.82}] [expr {$x_entry + 0.82}] [expr {$cint_y - $half + 2.5}]
+# SUM up to C_int's channel
+set y_channel_core [expr {$cint_y + $y_channel}]
+vwire 3 $column(INN) $y_sum_rail $y_channel_core
+stack $column(INN) $y_channel_core 3 7
+rect m7 [expr {$column(INN) - 1.0}] [expr {$y_channel_core - 1.0}] [expr {$x_channel + 1.0}] [expr {$y_channel_core + 1.0}]
 
 # VREF to the OTA input and the decoupling plate
 vwire 3 $column(INP) $track(INP) $y_vref_rail
 stack $column(INP) $y_vref_rail 4 6
-rect m6 [expr {$decap_x + 14.0}] [expr {$y_vref_rail - 0.82}] [expr {$column(INP) + 0.82}] [expr {$y_vref_rail + 0.82}]
+rect m6 [expr {$column(INP) - 0.82}] [expr {$y_vref_rail - 0.82}] [expr {$decap_x - 14.0}] [expr {$y_vref_rail + 0.82}]
 
-# RAMP to the C_int bottom plates
-set y_ramp_top [expr {$cint_y - $half - 1.1}]
-vwire 3 $column(OUT) $track(OUT) $y_ramp_top
-stack $column(OUT) $y_ramp_top 3 5
-rect m5 [expr {$column(OUT) - 0.3}] $y_ramp_top [expr {$cint_x - $half + 2.0}] [expr {$cint_y - $half + 1.0}]
-
-# VSS to the OTA, the decoupling plate and the C_int tap
-vwire 3 $column(VSS) $track(VSS) $y_cint_tap
+# VSS to the OTA and the decoupling plate
+vwire 3 $column(VSS) $y_vss $track(VSS)
+hwire 4 $column(VSS) $decap_x $y_vss
 via 4 $decap_x $y_vss
-via 3 $column(VSS) $y_cint_tap
-set x_cint_tap [expr {$cint_x - 5.4}]
-hwire 4 $column(VSS) $x_cint_tap $y_cint_tap
-stack $x_cint_tap $y_cint_tap 1 4
+
+# RAMP and OTA_OUT side by side at the east edge, joined one level up
+set x_edge [expr {$c_ring_x2 - 0.9}]
+set y_ramp_pin [expr {$cint_y + $y_ramp_exit + 0.5}]
+set y_out_pin  [expr {$ota_y + $y_miller + 8.0}]
+stack $c_east $y_ramp_pin 4 6
+rect m6 [expr {$c_east - 0.82}] [expr {$y_ramp_pin - 0.82}] [expr {$x_edge + 0.82}] [expr {$y_ramp_pin + 0.82}]
+rect m6 [expr {$ota_x + $x_miller}] [expr {$y_out_pin - 0.82}] [expr {$x_edge + 0.82}] [expr {$y_out_pin + 0.82}]
 
 # Ports
 foreach p $pins(tresa_array) {
@@ -696,14 +763,15 @@ foreach p $pins(tresa_array) {
 pin SUM 4 80.0 $y_sum_rail
 pin VREF 4 80.0 $y_vref_rail
 pin VSS 4 80.0 $y_vss
-pin RAMP 3 $column(OUT) [expr {$y_ramp_top - 2.0}]
+pin RAMP 6 $x_edge $y_ramp_pin
+pin OTA_OUT 6 $x_edge $y_out_pin
 foreach p $pins(tresa_ota) {
     lassign $p name level x y
     if {$name in {VDDA IB}} {pin $name $level [expr {$x + $ota_x}] [expr {$y + $ota_y}]}
 }
 foreach p $pins(tresa_cint) {
     lassign $p name level x y
-    if {$name eq "RSTH"} {pin $name $level [expr {$x + $cint_x}] [expr {$y + $cint_y}]}
+    if {$name eq "RSTH"} {pin $name $level $x [expr {$y + $cint_y}]}
 }
 
 gds write tresa_core.gds
