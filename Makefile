@@ -115,10 +115,13 @@ $(CORE_LVS): $(CORE_SPICE)
 	sed '/^[Cc][Ww]/d' $^ > $@
 
 # Magic gives the coarse switch set as 64 one-finger devices, which doubles
-# the CPU of a long run; the benches simulate them merged, as LVS compares them
+# the CPU of a long run; the benches simulate them merged, as LVS compares them.
+# C_int's 512 units and the shorted dummies are merged too, each group with
+# one mismatch draw, while every unit of the input array keeps its own.
 $(CORE_EXT): $(CORE_GDS) $(CORE_LVS) scripts/merge_fingers.py
 	signoff extract signoff/tresa_core.toml tresa_core
-	python3 scripts/merge_fingers.py build/extracted/tresa_core.spice $@
+	python3 scripts/merge_fingers.py build/extracted/tresa_core.spice $@ \
+	  --caps SUM:RAMP --caps VSS:VSS
 
 doc/tresa_core.png: $(CORE_GDS) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
