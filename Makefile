@@ -117,7 +117,10 @@ $(CORE_LVS): $(CORE_SPICE)
 # Magic gives the coarse switch set as 64 one-finger devices, which doubles
 # the CPU of a long run; the benches simulate them merged, as LVS compares them.
 # C_int's 512 units and the shorted dummies are merged too, each group with
-# one mismatch draw, while every unit of the input array keeps its own.
+# one mismatch draw, while every unit of the input array keeps its own. The
+# merge also removes a drift that ngspice gives each separate cap_cmim in a
+# uic run (about 0.16 pA per volt on its plate), which with 512 units moved
+# the fine step by 1.8 uV.
 $(CORE_EXT): $(CORE_GDS) $(CORE_LVS) scripts/merge_fingers.py
 	signoff extract signoff/tresa_core.toml tresa_core
 	python3 scripts/merge_fingers.py build/extracted/tresa_core.spice $@ \

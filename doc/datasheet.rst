@@ -594,14 +594,21 @@ hold buffers.
 =========
 
 The integrator core, tresa_core, is drawn by ``layout/tresa_core.tcl`` in
-Magic: the unit capacitors in common centroid with the fine unit at the
-centre, the coarse units around it and a ring of dummies, the two switch
-sets beside the array, C_int beside it and the OTA beside C_int. The
-figure below shows it. In the CI run of commit a8d60e2 (``signoff run
-signoff/tresa_core.toml``, SIGNOFF PASS) it has no DRC error, matches its
-schematic in LVS, and has a bounding box of 25262 um2 against the 60000
-um2 that its configuration allows. Its one row there, the coarse step on
-the extracted core, is -0.489 LSB at fast_hot.
+Magic. The input array holds the unit capacitors in common centroid, with
+the fine unit at the centre, the coarse units around it and a ring of
+dummies, and the two switch sets below it. C_int is 512 units of the same
+drawing, with the same straps, trunks and pitch (6.4 by 9.0 um), in an
+array of 32 by 16 units with its own ring of dummies over the input array.
+Its bottom plates are on RAMP and its top plates on SUM, and its reset
+switch is placed below its east end. The OTA and the VREF decoupling plate
+are placed east of the input array, below C_int. The OTA output (OTA_OUT)
+and RAMP have pins of their own side by side at the east edge, and the
+level above joins them with one strap. The figure below shows the core.
+At commit 557df66, ``signoff run signoff/tresa_core.toml`` (SIGNOFF PASS)
+finds no DRC error, matches the schematic in LVS, and gives a bounding box
+of 56349 um2 against the 60000 um2 that its configuration allows. Its one
+row there, the coarse step on the extracted core, is -0.456 LSB at
+fast_hot.
 
 .. image:: tresa_core.png
 
@@ -642,11 +649,12 @@ each fault does and what catches it.
    * - Miller capacitor typed 2 um wide in place of 20 um
      - ota_phase_margin
      - Not caught, a listed miss: the margin rises to 88 to 105 deg
-   * - C_int drawn with one of its two plates, in the schematic and the
-       drawing alike
+   * - C_int drawn with half of its rows (256 units), in the schematic and
+       the drawing alike
      - model_inl
-     - Caught in the CI run of commit a8d60e2: 2041 to 2134 LSB at every
-       corner against at most 0.36 LSB clean
+     - Caught at tt in a patched copy of commit 557df66 (``signoff sim
+       signoff/tresa.toml model --corner tt``): 1968 LSB against 0.27 LSB
+       clean, with C_int at 6.59 pF against 13.2 pF
 
 10. Limitations
 ===============

@@ -84,8 +84,7 @@ PASS). The planted circuit fault (the hold PMOS typed ten times wide) fails
 hold_droop_low, the planted logic fault (the gear rule typed ">" for ">=")
 fails seq_bench_failures, the planted layout fault (the fine unit's
 straps left off) fails LVS, and the planted fault of the model (C_int drawn
-with one of its two plates) fails model_inl with 2041 to 2134 LSB at every
-corner.
+with half of its rows) fails model_inl with 1968 LSB at tt.
 
 ## 2. Pins
 
