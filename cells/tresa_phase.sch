@@ -35,9 +35,10 @@ C {sg13g2_pr/cap_cmim.sym} 420 140 0 0 {name=CD1 model=cap_cmim w=8.0e-6 l=8.0e-
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 640 100 0 0 {name=xD1b VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 820 80 0 0 {name=xph1e VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 80 0 0 {name=xD3a VDD=VDDL VSS=VSS prefix=sg13g2_}
-C {sg13g2_pr/rhigh.sym} 1120 110 0 0 {name=RD3 w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1
+C {sg13g2_pr/rhigh.sym} 1120 110 0 0 {name=RD3 w=0.5e-6 l=80e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1
 value="expr( int( ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m ) )"}
-T {ph1 falls 15 ns after ph1e} 1140 280 0 0 0.2 0.2 {}
+T {ph1 falls 20 ns after ph1e starts,
+17 ns after the shaped top-plate edge} 1140 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 200 0 0 {name=CD3 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1340 160 0 0 {name=xD3b VDD=VDDL VSS=VSS prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 1520 140 0 0 {name=xph1 VDD=VDDL VSS=VSS prefix=sg13g2_}
