@@ -736,3 +736,42 @@ sample-9 ramp finished with it: 473 s of CPU, 1,391 points a period, DNL
 The CI run of commit a8d60e2 finished all 16 long runs and took 1964 s on
 8 cores and 3.27 h of CPU (run record, section 4). The ramps took 4.42 to
 5.04 s a period and the fast passes 6.97 to 9.36 s.
+
+40. Switch charge in the fine step
+==================================
+
+With C_int drawn as two MIMs, the steps deck's first pass gave a fine step
+of 618.10 uV at tt on the extracted core. Part of it was C_int's ratio
+(section 41), and the schematic's +0.7% at tt, +0.1% at slow_cold and
++1.4% at fast_hot was switch charge and offset. The OTA's offset at tt
+without mismatch is -0.026 mV, so the residual was switch charge. The
+top-plate switch to VREF (ph1e) opened in about 1 ns, and part of its
+channel charge stayed on the floating top plate, which ph2 then moved onto
+C_int. Each attempt ran on the steps deck's first pass on that core, at tt
+unless named:
+
+1. A series resistor on the fine ph1e line alone, as a probe of the
+   effect: 616.11 uV at 1 MOhm, 613.91 uV at 5 MOhm and 612.51 uV at
+   20 MOhm. A slow turn-off takes about 5.6 uV (0.9%) off the step.
+2. A driver with a shaped turn-off for each gear's ph1e line
+   (tresa_edge_lv: fast pull-up, pull-down through about 64 kOhm of rhigh,
+   22 um long, into a 97 fF MIM), ph1 still 15 ns after ph1e: 613.25 uV at
+   tt, 618.25 uV at fast_hot (627.28 before) and 608.96 uV at slow_cold
+   (610.61 before). ph1e then led ph1 by only 4.40 ns at fast_hot, below
+   the 5 ns of row ph1e_lead.
+3. rhigh 15 um and ph1 delayed by an 80 um rhigh in tresa_phase (about
+   20 ns): the run at tt stopped with a time step too small at 54 ns,
+   during power-up at VREF, at the same instant when repeated.
+4. rhigh 15 um and a 75 um delay: 613.70 uV, ph1e 15.9 ns ahead of ph1.
+5. rhigh 16 um (about 47 kOhm) and an 80 um delay, which is the circuit
+   now: 613.62 uV at tt (ph1e 16.97 ns ahead), 618.78 uV at fast_hot
+   (8.11 ns) and 609.14 uV at slow_cold (30.6 ns). The coarse error also
+   fell, from -0.26 to -0.07 LSB at tt, from -0.49 to -0.12 LSB at fast_hot
+   and from -0.10 to -0.03 LSB at slow_cold.
+
+The shaped edge takes 0.77% off the step at tt, 1.45% at fast_hot and
+0.25% at slow_cold, which is the switch-charge residual of the schematic.
+The fine line carries one gate and 1 fF of wire against the coarse line's
+64 gates and 14 fF, so a 4.6 um MIM on the fine line gives both lines the
+same edge. The whole steps bench at tt, with both passes, gave 613.63 uV
+and -0.068 LSB with this circuit and C_int of two MIMs.
