@@ -25,26 +25,29 @@ NMOS stack} -240 -275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -640 -320 0 0 {name=MPC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2 uA into the
 NMOS diode} -600 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 320 0 1 {name=MNB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS diode, 2 uA} -760 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 320 0 0 {name=MNS l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 320 0 1 {name=MNB l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS diode, 2 uA,
+16 um2, its offset share 1.1 mV} -760 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 320 0 0 {name=MNS l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {4 uA out of the
-class-AB pair} 580 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -460 320 0 0 {name=MNP l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+class-AB pair, lands on X} 580 362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -460 320 0 0 {name=MNP l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {2 uA out of the
 PMOS stack} -425 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -20 -180 0 0 {name=MP1 l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L 20 for gm at 4 uA,
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -180 0 0 {name=MP1 l=2u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 20 for gm at 4 uA, 80 um2,
 bulk on VDDA keeps
 the drains saturated} 20 -95 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 -180 0 1 {name=MP2 l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -180 0 1 {name=MP2 l=2u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {matches MP1} 200 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 320 0 1 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 320 0 1 {name=MN1 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {Vgs 0.75 V at 4 uA leaves
-the pair in saturation} 20 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 320 0 0 {name=MN2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+the pair in saturation, L 4u
+for 0.8 mV of offset} 20 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 320 0 0 {name=MN2 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {Vgs 0.75 V at 4 uA leaves
-the pair in saturation} 320 362 0 0 0.2 0.2 {}
+the pair in saturation, L 4u
+for 0.8 mV of offset} 320 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 -180 0 0 {name=MPF l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {floating class-AB
 pair, 2 uA idle} 575 -100 0 0 0.2 0.2 {}

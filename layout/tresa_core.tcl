@@ -507,23 +507,23 @@ set pmos_row {
     {MPS  4 2   2 VDDA GP   IB  VDDA}
     {MPN  4 2   1 VDDA VBN  IB  VDDA}
     {MPC  4 2   1 VDDA NB   IB  VDDA}
-    {MP1  5 1   2 TAIL X1   INN VDDA}
-    {MP2  5 1   2 TAIL X    INP VDDA}
-    {MP2  5 1   2 TAIL X    INP VDDA}
-    {MP1  5 1   2 TAIL X1   INN VDDA}
+    {MP1  5 2   4 TAIL X1   INN VDDA}
+    {MP2  5 2   4 TAIL X    INP VDDA}
+    {MP2  5 2   4 TAIL X    INP VDDA}
+    {MP1  5 2   4 TAIL X1   INN VDDA}
     {MPD1 4 0.8 1 VDDA PA   PA  VDDA}
     {MPO  5 0.8 8 VDDA OUT  GP  VDDA}
     {MPF  4 1   1 GP   X    VBP GP}
     {MPD2 4 1   1 PA   VBP  VBP PA}
 }
 set nmos_row {
-    {MNB  2   2   1 VSS NB  NB}
-    {MNS  2   2   2 VSS X   NB}
-    {MNP  2   2   1 VSS VBP NB}
-    {MN1  2   2   1 VSS X1  X1}
-    {MN2  2   2   1 VSS X   X1}
-    {MN2  2   2   1 VSS X   X1}
-    {MN1  2   2   1 VSS X1  X1}
+    {MNB  4   4   1 VSS NB  NB}
+    {MNS  4   4   2 VSS X   NB}
+    {MNP  4   4   1 VSS VBP NB}
+    {MN1  4   4   1 VSS X1  X1}
+    {MN2  4   4   1 VSS X   X1}
+    {MN2  4   4   1 VSS X   X1}
+    {MN1  4   4   1 VSS X1  X1}
     {MNF  2   1   1 X   GP  VBN}
     {MND2 2   1   1 NA  VBN VBN}
     {MND1 1.6 0.8 1 VSS NA  NA}
