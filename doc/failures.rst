@@ -775,3 +775,68 @@ The fine line carries one gate and 1 fF of wire against the coarse line's
 64 gates and 14 fF, so a 4.6 um MIM on the fine line gives both lines the
 same edge. The whole steps bench at tt, with both passes, gave 613.63 uV
 and -0.068 LSB with this circuit and C_int of two MIMs.
+
+41. C_int of two MIMs
+=====================
+
+The extracted fine step was 610.7 to 627.0 uV over the corners (+4.2 to
++7.0%) while the schematic's was +0.7%. Each unit's top-plate strap couples
+about 1.1 fF to its bottom plate, which adds to Cu, and C_int's two 64.8 um
+MIMs had neither the straps nor the unit's ratio of edge to area. The kit
+scales the MIM area term by 0.9 at bcs and 1.1 at wcs and leaves the
+sidewall and strap terms alone, so the error also moved with the capacitor
+corner. C_int is now 512 units of tresa_unit's drawing with the same straps
+and trunks and a ring of dummies, bottom plates on RAMP. With the shaped
+ph1e edge of section 40, ``signoff sim signoff/tresa.toml steps --corner
+tt`` on the extracted core gave 587.16 uV (+0.21%) and -0.059 LSB, and the
+ramp at tt 586.78 uV (+0.14%) with a DNL of 0.0016 LSB.
+
+Two side effects were met on the way. 512 separate cap_cmim devices in a
+``uic`` run each drift by about 0.16 pA per volt on their plate in
+ngspice, which moved the fine step by 1.8 uV, so the finger merge joins
+C_int's units into one device for simulation (one mismatch draw for all).
+The one-plate fault of C_int no longer exists in an array of units, so the
+planted model fault is now C_int drawn with half of its rows.
+
+42. The mismatch run's coarse step and the fine step's spread
+==============================================================
+
+The CI run of commit 0a1ee96 gave a mean coarse error of -0.56 LSB over
+its ten mismatch samples against -0.27 LSB at tt. Three causes were
+tested, each on the steps deck at tt on the extracted core:
+
+1. The models. In a copy of the kit's models with every mismatch sigma set
+   to zero, the mismatch sections gave 587.159 uV and -0.0589 LSB, exactly
+   the corner run's figures, so a sample run differs from the corner run
+   only by its draws.
+2. A one-way draw. The kit's resistor models draw the number of standard
+   deviations as ``gauss(1, 1)``, so every resistor of a sample sits one
+   sigma high on average. Applied alone, that shift moved the fine step by
+   0.008 uV and the coarse error by 0.001 LSB.
+3. The OTA's offset. The ten samples of the steps deck (after section 41)
+   gave offsets of SUM less VREF at reset from -5.46 to +8.35 mV (mean
+   +1.56 mV, sigma 4.2 mV). The fine-step error followed them at 0.51% per
+   mV, against the 0.33% per mV of Cu x offset alone, and the coarse error
+   at about -0.065 LSB per mV, with little left over. The top-plate nets
+   are charged by the offset each period as well as Cu, which the larger
+   slope points to.
+
+So the mean of ten samples moves with their mean offset, whose own sigma
+is 4.2 / sqrt(10) = 1.3 mV, or about 0.09 LSB of coarse error. An op deck
+of the OTA with a gate source of one Pelgrom sigma on each device in turn
+(kit coefficients 7 mV um for hv NMOS and 4.5 mV um for hv PMOS) gave
+3.97 mV in all: MNB 2.25 mV, MNS 1.61, MN1 and MN2 1.58 each, MP1 and MP2
+1.01 each, MPC 0.84 and MPS 0.60. The class-AB sink MNS and its diode MNB
+put their current error straight onto the first stage's output. This is
+random, not a one-way device, and it is cut in the circuit:
+
+1. NMOS mirror, MNB, MNS and MNP at L 4u with four times the area, input
+   pair 40u/1u: 1.89 mV in the op deck, but the phase margin fell to
+   59.4 deg at fast_hot and 56.3 deg at the crossing ss_bcs, because the
+   pair's gm rose with its width.
+2. The same with the input pair at 40u/2u, which keeps its gm (the
+   circuit now): 2.18 mV in the op deck, phase margin 64.4 deg at tt and
+   60.4 deg at ss_bcs. The ten steps samples gave offsets from -2.20 to
+   +4.10 mV (sigma 2.5 mV), fine-step errors from -0.99 to +2.57% against
+   +0.38% at tt, and coarse errors from -0.52 to +0.37 LSB. Two samples
+   stay above 2%.

@@ -507,10 +507,10 @@ set pmos_row {
     {MPS  4 2   2 VDDA GP   IB  VDDA}
     {MPN  4 2   1 VDDA VBN  IB  VDDA}
     {MPC  4 2   1 VDDA NB   IB  VDDA}
-    {MP1  5 2   4 TAIL X1   INN VDDA}
-    {MP2  5 2   4 TAIL X    INP VDDA}
-    {MP2  5 2   4 TAIL X    INP VDDA}
-    {MP1  5 2   4 TAIL X1   INN VDDA}
+    {MP1  10 2  2 TAIL X1   INN VDDA}
+    {MP2  10 2  2 TAIL X    INP VDDA}
+    {MP2  10 2  2 TAIL X    INP VDDA}
+    {MP1  10 2  2 TAIL X1   INN VDDA}
     {MPD1 4 0.8 1 VDDA PA   PA  VDDA}
     {MPO  5 0.8 8 VDDA OUT  GP  VDDA}
     {MPF  4 1   1 GP   X    VBP GP}
