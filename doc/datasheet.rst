@@ -16,8 +16,8 @@ trimmed, and the held code-0 level is the reference of every error below.
 
 The analog blocks are on the kit's devices: a two-gear input array of
 cap_cmim units with its switches, a two-stage Miller OTA with a PMOS input
-pair on sg13_hv devices, the integrating capacitor C_int (512 units) with
-its reset switch, eight transmission-gate holds, 1.2 V to 3.3 V level
+pair on sg13_hv devices, the integrating capacitor C_int (512 units of
+the input unit's drawing, with a dummy ring) with its reset switch, eight transmission-gate holds, 1.2 V to 3.3 V level
 shifters, static control latches of eight transistors and a constant-gm
 bias with start-up. The integrator core
 (tresa_core: array, switches, C_int and OTA) is drawn in Magic and passes
@@ -105,11 +105,14 @@ themselves, so each must drive a gate or another high-impedance input.
 ============
 
 Each clock period has a sampling phase (ph1, CLK high) and a transfer
-phase (ph2, CLK low). In ph1 the selected gear's input capacitors sit
-between VREF and VSS; in ph2 their top plates move to SUM and their bottom
-plates to VREF, so their charge moves onto C_int and RAMP rises by one step.
-C_int is reset to the 0.3 V virtual ground at the start of every pass,
-which is code 0.
+phase (ph2, CLK low). In ph1 both plates of every input unit sit at VREF.
+The top-plate switch to VREF opens first (ph1e), on a shaped edge, so that
+its channel charge goes to VREF and not onto the floating top plate. In ph2
+the selected gear's bottom plates move to VSS and its top plates to SUM,
+so a charge of Cu x VREF a unit moves onto C_int and RAMP rises by one
+step. C_int is 512 units of the input unit's own drawing, so the step is
+VREF / 512 whatever the capacitor corner. C_int is reset to the 0.3 V
+virtual ground at the start of every pass, which is code 0.
 
 The sequencer steps on the falling edge of CLK and decides for the next
 period a fine step, a coarse step, a reset, or a dwell on one channel. Its

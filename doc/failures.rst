@@ -838,5 +838,20 @@ random, not a one-way device, and it is cut in the circuit:
    circuit now): 2.18 mV in the op deck, phase margin 64.4 deg at tt and
    60.4 deg at ss_bcs. The ten steps samples gave offsets from -2.20 to
    +4.10 mV (sigma 2.5 mV), fine-step errors from -0.99 to +2.57% against
-   +0.38% at tt, and coarse errors from -0.52 to +0.37 LSB. Two samples
-   stay above 2%.
+   +0.38% at tt, and coarse errors from -0.52 to +0.37 LSB. The ramp's ten
+   samples gave -1.03 to +2.52% (samples 1 and 3 at 2.43 and 2.52%), so
+   row fine_step_mismatch stays unmet. The pair's 5 um fingers took the
+   core's box to 60754 um2, past its row, so the pair is drawn in 10 um
+   fingers, which gives 56349 um2.
+3. The NMOS mirror, MNB, MNS and MNP at W/L 0.5 and L 8u, for a lower gm
+   at the same area, in the op deck only: 1.64 mV, but the mirror's drains
+   then stand 0.3 V apart and the offset without mismatch rose to
+   +3.0 mV, +1.6% on the fine step at tt. Not taken further.
+
+The remaining offset is spread over the PMOS current sources MPC and MPS
+(0.86 and 0.61 mV), MNB (1.12 mV) and the pair and mirror (0.5 and
+0.8 mV each). Ten samples within 2% need about 1.3 mV, roughly three times
+the area of every one of those devices, and the phase margin is already
+61.0 deg at the crossing ss_bcs. An offset that does not enter the step at
+all (the top plates sampled at SUM's own level, or the OTA zeroed during
+reset) is the way to the row, and is not built.
