@@ -855,3 +855,23 @@ the area of every one of those devices, and the phase margin is already
 61.0 deg at the crossing ss_bcs. An offset that does not enter the step at
 all (the top plates sampled at SUM's own level, or the OTA zeroed during
 reset) is the way to the row, and is not built.
+
+43. The model no longer matches the fast pass
+=============================================
+
+In the CI run of commit fdc7459 the model's held levels stood above the
+transistors' by an amount that grows with the code: at tt 0.32, 1.26,
+2.27 and 2.97 LSB at codes 644, 1930, 3213 and 4002, and row model_match
+failed at every corner (2.97 LSB at tt, 1.08 at slow_cold and 2.12 at
+fast_hot) against 0.43 to 0.54 LSB before C_int of units. The model takes
+its steps from the model_steps deck at the bottom of the range (37.604 mV
+coarse and 588.35 uV fine at tt), while the same run's ramp gives a coarse
+step of 37.603 mV at 0.32 V, 37.591 mV at 1.45 V and 37.574 to 37.582 mV
+at 2.6 V, and fine steps of 587.98, 587.85 and 587.77 uV in its three
+windows. Over the 62 coarse steps of the fast pass that is about 1.5 LSB.
+
+The fast pass at tt was run again with the OTA of before (commit ba294ce),
+with only its input pair enlarged and with only its NMOS devices enlarged:
+model_match was 2.92, 2.95 and 3.04 LSB, so the OTA's sizes are not the
+cause. The level dependence came with C_int of units or the shaped ph1e
+edge, and is not found yet. The row stands in ``signoff/pending``.

@@ -384,7 +384,10 @@ CI run, so their CPU per period does not compare run for run with CI's.
 
 Each block's shortest bench ran once at the crossings of the
 specification's ranges, outside CI, through a configuration of its own that
-adds these corners (``signoff sim`` with ``--corner``), on the schematic.
+adds these corners (``signoff sim`` with ``--corner``). The ota_loop and
+steps rows come from runs at commit fc19620, whose circuit is that of the
+CI run of commit fdc7459, on the extracted core. The other rows come from
+earlier runs on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -439,11 +442,11 @@ The results follow, in the order of the table above.
      - ff_wcs
      - Limit
    * - ota_loop, least phase margin
-     - 75.7 deg
-     - 74.8 deg
-     - 76.0 deg
-     - 73.1 deg
-     - 76.9 deg
+     - 65.6 deg
+     - 63.1 deg
+     - 66.6 deg
+     - 61.0 deg
+     - 67.1 deg
      - 55 deg
    * - bias_startup
      - 8.57 us
@@ -452,33 +455,47 @@ The results follow, in the order of the table above.
      - 8.31 us
      - 8.07 us
      - 20 us
+   * - steps, fine step less 585.9 uV
+     - +0.37%
+     - +0.36%
+     - +0.41%
+     - +0.16%
+     - +0.54%
+     - 2%
    * - steps, coarse error
-     - -0.132 LSB
-     - -0.197 LSB
-     - -0.120 LSB
-     - -0.098 LSB
-     - -0.206 LSB
+     - -0.051 LSB
+     - -0.244 LSB
+     - -0.142 LSB
+     - -0.139 LSB
+     - -0.072 LSB
      - 1 LSB
    * - steps, worst SUM at turn-off
-     - -0.064 mV
-     - -0.167 mV
-     - -0.145 mV
-     - -0.062 mV
-     - -0.108 mV
+     - -0.067 mV
+     - -0.522 mV
+     - -0.304 mV
+     - -0.331 mV
+     - -0.031 mV
      - 1 mV
    * - steps, coarse ph2
-     - 273 ns
-     - 171 ns
-     - 260 ns
-     - 176 ns
-     - 267 ns
+     - 310 ns
+     - 193 ns
+     - 286 ns
+     - 230 ns
+     - 291 ns
      - 500 ns
    * - steps, least gap
-     - 16.3 ns
-     - 8.5 ns
-     - 12.1 ns
+     - 24.0 ns
+     - 8.6 ns
+     - 17.5 ns
      - 14.7 ns
+     - 15.9 ns
+     - 5 ns
+   * - steps, top-plate switch ahead of the bottom-plate switch
+     - 26.7 ns
      - 9.2 ns
+     - 19.8 ns
+     - 16.1 ns
+     - 15.9 ns
      - 5 ns
    * - droop, hold at 0.3 V over 600 us
      - 0.001 LSB
@@ -495,10 +512,13 @@ The results follow, in the order of the table above.
      - 1.16 / 0.56 ns
      -
 
-Two cases needed mending. At ff_lv_hot the gaps were 5.9 ns with the 10 ns
-non-overlap delays, 0.9 ns above the limit, so the delays became 15 ns and
-the ff_lv_hot and ss_bcs rows above come from a second run with them (8.5
-and 14.7 ns). The other steps columns ran with 10 ns delays. At ss_bcs the
+Every ota_loop and steps case passed. Against the runs before C_int of
+units and the OTA's larger devices, the least phase margin fell by 10 to 12
+deg (73.1 deg at ss_bcs before), and SUM at turn-off went from -0.167 to
+-0.522 mV at ff_lv_hot. The droop, bias_startup and ls_delay rows come from
+the earlier runs on the schematic and were not rerun. In those runs two
+cases needed mending. At ff_lv_hot the gaps were 5.9 ns with the 10 ns non-overlap
+delays, 0.9 ns above the limit, so the delays became 15 ns. At ss_bcs the
 first steps run stopped with a time step too small before the breakpoints
 were placed, and finished with them. A separate bench of the phase gaps,
 timed at logic thresholds, showed a control latch of tresa_phase changing
