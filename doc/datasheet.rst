@@ -157,7 +157,7 @@ sequencer's Icarus test and from seq_bench.
 4. Electrical characteristics
 =============================
 
-Every figure below comes from the CI run of commit a8d60e2 (``.ci/run`` on a
+Every figure below comes from the CI run of commit 6172a09 (``.ci/run`` on a
 clean clone, ``signoff run signoff/tresa.toml``), unless its line names
 another run. The view is the extracted core: tresa_core from its layout,
 extracted with capacitance only, and every other block as schematic with
@@ -178,10 +178,10 @@ worst figure of each corner and the margin of the worst corner.
      - Note
    * - Fast pass error (codes 644, 1930, 3213 from the 0 to 4002 line)
      - 3 LSB
-     - 0.479 LSB
-     - 0.499 LSB
-     - 0.438 LSB
-     - 2.50 LSB
+     - 0.356 LSB
+     - 0.376 LSB
+     - 0.287 LSB
+     - 2.62 LSB
      - fast_pass_error_tt and fast_pass_error
    * - Fast pass length
      - 120 cycles
@@ -192,32 +192,32 @@ worst figure of each corner and the margin of the worst corner.
      -
    * - Power, both supplies, over the fast pass
      - 600 uW
-     - 167 uW
-     - 109 uW
-     - 273 uW
-     - 433 uW
+     - 166 uW
+     - 108 uW
+     - 270 uW
+     - 434 uW
      - limit at tt only
    * - OTA phase margin, least of six loop configurations
      - 55 deg
-     - 75.7 deg
-     - 74.8 deg
-     - 75.3 deg
-     - 19.8 deg
-     -
+     - 64.9 deg
+     - 64.6 deg
+     - 63.5 deg
+     - 8.5 deg
+     - extracted core
    * - Bias start-up after a 10 us supply ramp
      - 20 us
      - 8.12 us
      - 8.34 us
      - 7.96 us
      - 11.7 us
-     -
+     - 
    * - Fine-step DNL, 32-step windows at bottom, middle and top
      - 0.5 LSB
      - 0.0016 LSB
-     - 0.021 LSB
+     - 0.020 LSB
      - 0.0005 LSB
      - 0.48 LSB
-     -
+     - 
    * - Fine-step DNL, ten mismatch samples at tt
      - 0.5 LSB
      - 0.0018 LSB
@@ -227,18 +227,18 @@ worst figure of each corner and the margin of the worst corner.
      -
    * - Coarse step less 64 fine steps, bottom and top
      - 1 LSB
-     - -0.277 LSB
-     - -0.133 LSB
-     - -0.493 LSB
-     - 0.51 LSB
-     -
+     - -0.062 LSB
+     - -0.070 LSB
+     - -0.120 LSB
+     - 0.88 LSB
+     - 
    * - Coarse step, ten mismatch samples at tt
      - 1 LSB
-     - -0.675 LSB
-     -
-     -
-     - 0.32 LSB
-     -
+     - -0.607 LSB
+     - 
+     - 
+     - 0.39 LSB
+     - 
    * - Hold droop over 600 us, hold at 0.3 V, RAMP at 2.7 V
      - 4 LSB
      -
@@ -255,34 +255,25 @@ worst figure of each corner and the margin of the worst corner.
      - limit at fast_hot only
    * - Model against transistors, held levels of the fast pass
      - 1 LSB
-     - 0.428 LSB
-     - 0.231 LSB
-     - 0.544 LSB
-     - 0.46 LSB
-     - model_match
+     - 2.97 LSB
+     - 1.08 LSB
+     - 2.12 LSB
+     - -1.97 LSB
+     - model_match, not met (failure log, section 43)
    * - Model INL, 4096-step fine ramp
      - 4 LSB (2 LSB stretch)
-     - 0.293 LSB
-     - 0.273 LSB
-     - 0.359 LSB
-     - 3.64 LSB
+     - 0.132 LSB
+     - 0.120 LSB
+     - 0.143 LSB
+     - 3.86 LSB
      - model_inl
    * - Output noise after 4095 fine steps (estimate)
      - 150 uV rms (stretch)
-     - 107 uV
-     -
-     -
-     - 43 uV
+     - 106 uV
+     - 
+     - 
+     - 44 uV
      - from .noise and kT/C
-
-The sequencer's rows hold at the one corner that its Icarus runs and its
-flow have. The project's own rows hold the switch timing of every step and
-the device ratings over the fast pass.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 18 20 22
-
    * - Row
      - Limit
      - Worst figure
@@ -364,25 +355,37 @@ IP for its user.
      - slow_cold
      - fast_hot
    * - Mean fine step (ramp bench; 586 uV nominal)
-     - 617.9 uV
-     - 610.7 uV
-     - 627.0 uV
+     - 587.9 uV
+     - 587.3 uV
+     - 588.7 uV
    * - Gain error of the fine step against 586 uV
-     - +5.5%
-     - +4.2%
-     - +7.0%
+     - +0.33%
+     - +0.23%
+     - +0.47%
+   * - Level of code 4095 (model bench, 2.7 V nominal)
+     - 2.710 V
+     - 2.717 V
+     - 2.714 V
+   * - Margin of the OTA's output range above code 4095
+     - 570 mV
+     - 268 mV
+     - 846 mV
+   * - Fine step in the ten mismatch samples at tt (ramp bench)
+     - -2.08 to +2.41%
+     -
+     -
    * - VDDA current, mean over the fast pass
-     - 50.2 uA
-     - 35.9 uA
-     - 74.4 uA
+     - 49.7 uA
+     - 35.6 uA
+     - 73.6 uA
    * - VDDL current, mean over the fast pass
-     - 1.44 uA
-     - 0.78 uA
-     - 3.78 uA
+     - 1.64 uA
+     - 0.91 uA
+     - 4.14 uA
    * - OTA DC loop gain at RAMP = 0.3 / 1.5 / 2.7 V (ota_loop)
-     - 76.3 / 83.9 / 83.6 dB
-     - 78.7 / 84.6 / 83.4 dB
-     - 70.3 / 82.3 / 82.0 dB
+     - 82.2 / 89.6 / 89.4 dB
+     - 84.8 / 90.6 / 89.4 dB
+     - 75.9 / 87.6 / 87.3 dB
    * - Hold settling time constant, 0.3 to 2.7 V (model bench)
      - 121 to 145 ns
      - 142 to 187 ns
@@ -400,11 +403,13 @@ IP for its user.
      - 0.98 / 0.56 ns
      - 0.87 / 0.32 ns
 
-The gain error comes from the extracted core. Each plate strap couples
-about 1.1 fF to its bottom plate, and the schematic's fine step at tt is
-589.9 uV. The specification takes errors against the held code-0 level and
-the line to the highest code, so the gain error does not enter them, and
-code 4095 lands near 2.83 V at tt. The droop in precise mode at fast_hot is
+The gain error comes from the extracted core. C_int is 512 units of the
+input unit's drawing, so the ratio of a unit to C_int holds at every
+capacitor corner, and what is left is the OTA's offset and switch charge.
+The specification takes errors against the held code-0 level and the line
+to the highest code, so the gain error does not enter them. Three mismatch
+samples have a fine step more than 2% from 586 uV (row fine_step_mismatch,
+not met), from the OTA's offset at about 0.55% per mV. The droop in precise mode at fast_hot is
 24.6 LSB between refreshes, from the leakage of the hold switches at 125 C.
 The loop gain comes from CI's ota_loop bench. The droop figures in precise
 mode and the level-shifter delays come from ``signoff sim
@@ -417,10 +422,10 @@ only at fast_hot and ls_delay holds no row. At fast_hot the two runs agree.
 =================
 
 The curves below are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.py``)
-from the run folders of the CI run of commit a8d60e2. Each names its bench
+from the run folders of the CI run of commit 6172a09. Each names its bench
 and view in its caption.
 
-The model's 4096-step fine ramp bows by at most 0.36 LSB from its end-point
+The model's 4096-step fine ramp bows by at most 0.14 LSB from its end-point
 line. The bow follows the OTA's input error, which falls with RAMP, and its
 DNL stays within 0.0004 LSB.
 
@@ -607,11 +612,11 @@ switch is placed below its east end. The OTA and the VREF decoupling plate
 are placed east of the input array, below C_int. The OTA output (OTA_OUT)
 and RAMP have pins of their own side by side at the east edge, and the
 level above joins them with one strap. The figure below shows the core.
-At commit 557df66, ``signoff run signoff/tresa_core.toml`` (SIGNOFF PASS)
-finds no DRC error, matches the schematic in LVS, and gives a bounding box
-of 56349 um2 against the 60000 um2 that its configuration allows. Its one
-row there, the coarse step on the extracted core, is -0.456 LSB at
-fast_hot.
+In the CI run of commit 6172a09, ``signoff run signoff/tresa_core.toml``
+(SIGNOFF PASS) finds no DRC error, matches the schematic in LVS, and gives
+a bounding box of 56349 um2 against the 60000 um2 that its configuration
+allows. Its rows on the extracted core are the coarse step, -0.120 LSB at
+fast_hot, and the fine step, +0.52% at fast_hot.
 
 .. image:: tresa_core.png
 
@@ -655,9 +660,10 @@ each fault does and what catches it.
    * - C_int drawn with half of its rows (256 units), in the schematic and
        the drawing alike
      - model_inl
-     - Caught at tt in a patched copy of commit 557df66 (``signoff sim
-       signoff/tresa.toml model --corner tt``): 1968 LSB against 0.27 LSB
-       clean, with C_int at 6.59 pF against 13.2 pF
+     - Caught in the CI run of commit 6172a09. In a patched copy of
+       commit 557df66 (``signoff sim signoff/tresa.toml model --corner
+       tt``) it gave 1968 LSB against 0.27 LSB clean, with C_int at
+       6.59 pF against 13.2 pF
 
 10. Limitations
 ===============
@@ -672,10 +678,15 @@ verification.
   its runs of CI were counted to finish. A change of the circuit or of a
   deck can bring a stop back, so each change must be counted again
   (failure log, sections 13, 22, 30, 33, 35, 37 and 39).
-- The fine step is 4 to 7% larger than 586 uV on the extracted core, so a
-  code maps to a level above its nominal one, up to about 2.83 V at code
-  4095 at tt. Errors are specified against the end-point line and do not
-  include this gain error.
+- The fine step follows the OTA's offset at about 0.55% per mV. Without
+  mismatch it is within 0.6% of 586 uV at every corner, but the offset's
+  sigma of 2.2 mV puts three of the ten mismatch samples of the ramp
+  outside 2% (from -2.08 to +2.41%), so the project row
+  fine_step_mismatch is not met.
+- The model's steps come from the bottom of the range, while the
+  circuit's coarse step falls by about 28 uV from 0.3 to 2.6 V, so the
+  model's held levels stand up to 2.97 LSB above the transistors' at code
+  4002 (tt), and row model_match is not met (failure log, section 43).
 - In precise mode a hold at 0.3 V droops by up to 24.6 LSB between its
   refreshes at fast_hot (4.1 ms). The specification limits droop over
   600 us only.

@@ -289,9 +289,16 @@ yet, and its row stands in ``signoff/pending`` until it is.
      - serious
      - A fine-step row at 2%, and switch charge and offset cut towards
        0.5%.
-     - Not built yet. C_int is still two large MIMs, and the extracted
-       fine step is 4.2 to 7.0% above 585.9 uV (steps bench, run record,
-       section 3).
+     - Row fine_step, met at every corner in the CI run of commit 6172a09
+       on the extracted core: +0.38% at tt, +0.22% at slow_cold and +0.57%
+       at fast_hot (steps bench), and at the five crossings (+0.16 to
+       +0.54%, run record, section 5). C_int is 512 units, and a shaped
+       turn-off of the top-plate switches took 0.77% (tt) to 1.45%
+       (fast_hot) of switch charge off the step (failure log, sections 40
+       and 41). Row fine_step_mismatch is not met: the OTA's offset, cut
+       from 4.0 to 2.2 mV sigma, still moves the step by 0.55% per mV, and
+       three of the ten samples lie outside 2% (failure log, section 42,
+       and ``signoff/pending``).
    * - ci-price
      - 13 ramps of about 100 real periods and 3 fast passes at 8.3 and
        17.0 s a period would take 4.7 h of CPU before any short bench.
@@ -312,6 +319,9 @@ yet, and its row stands in ``signoff/pending`` until it is.
        CI run took 1964 s on 8 cores and 3.27 h of CPU, of which 2.61 h in
        the 16 long runs, and every long run finished. The CI run of commit
        7bf5216 gave the same figures in 2226 s and 3.81 h of CPU.
+       The CI run of commit 6172a09, with C_int of units, took 2675 s and
+       4.54 h, over both limits, and stands in ``signoff/pending`` as
+       ci_price.
    * - precise-droop
      - 4 LSB over the 4.1 ms between precise refreshes on 4.5 pF is 2.6 pA
        against 15.8 pA today, and a narrower PMOS alone cannot settle.
@@ -328,7 +338,10 @@ yet, and its row stands in ``signoff/pending`` until it is.
      - minor
      - The OTA and the decoupling move beside or under the arrays, and
        C_int may take a tighter pitch with the same unit and straps.
-     - Not built yet, with C_int of units. core_area holds 25262 um2 today.
+     - core_area: 56349 um2 with C_int of 512 units at the input array's
+       pitch over the input array, and the OTA and decoupling east of the
+       input array below C_int (``signoff run signoff/tresa_core.toml``,
+       SIGNOFF PASS, in the CI run of commit 6172a09).
    * - range-margin
      - An OTA that just reaches 2.7 V at VDDA 3.0 V clips the model's last
        codes once the step is 1% high.
@@ -337,17 +350,21 @@ yet, and its row stands in ``signoff/pending`` until it is.
        loop's incremental DC gain falls below 40 dB, and the model clips
        RAMP there. A project row on 50 mV of margin above code 4095 comes
        with C_int of units.
-     - The row is not built yet. The range is printed as model.ramp_max_v:
-       3.259, 2.974 and 3.534 V at tt, slow_cold and fast_hot on the
-       extracted core in the CI run of commit 4eda723, 427, 161 and 666 mV
-       above the model's code 4095 (failure log, section 36).
+     - Row ota_range_margin, met at every corner in the CI run of commit
+       6172a09: the least margin is 268 mV at slow_cold (model bench on
+       the extracted core). The datasheet gives the level of code 4095 at
+       each corner.
    * - pm-view
      - ota_loop judges phase margin on a schematic copy of tresa_core,
        which does not see the extracted plates and trunks on SUM and RAMP.
      - minor
      - ota_loop simulates the extracted core, with the loop broken at a
        port of the drawn cell.
-     - Not built yet. ota_loop still holds a schematic copy of the core.
+     - ota_phase_margin on the extracted core: ota_loop instantiates
+       tresa_core, with the loop broken between its ports OTA_OUT and RAMP,
+       and holds no copy of it. The least margin is 63.5 deg at fast_hot
+       in the CI run of commit 6172a09, and 61.0 deg at the crossing
+       ss_bcs (run record, section 5).
    * - preset-level
      - A preset by voltage puts a window where the bench says, not where
        the circuit's codes land (code 4000 lies 56 LSB above its nominal

@@ -84,7 +84,7 @@ The steps bench runs ten periods (two of reset, four fine steps, four coarse
 steps) and prints the fine step, the coarse error, SUM and VREF at the
 instant each gear's SUM switches stop conducting, and the terms of ph2. It
 reruns itself at reltol 1e-5. The extracted rows below come from the CI run
-of section 4. The schematic row comes from ``signoff sim signoff/tresa.toml
+of commit 6172a09 (section 4). The schematic row comes from ``signoff sim signoff/tresa.toml
 steps --corner tt --schematic`` before the leaner drive of commit ef5f9ae,
 which moved the extracted coarse error at tt by 0.0004 LSB side by side
 (failure log, section 39).
@@ -107,30 +107,32 @@ which moved the extracted coarse error at tt by 0.0004 LSB side by side
      - 220 ns
      - 0.010 LSB
    * - tt, extracted
-     - 618.1 uV
-     - -0.262 LSB
-     - -0.20 mV
+     - 588.2 uV
+     - -0.065 LSB
+     - -0.04 mV
      - 15.4 ns
-     - 221 ns
-     - 0.0003 LSB
+     - 246 ns
+     - 0.0019 LSB
    * - slow_cold, extracted
-     - 610.6 uV
-     - -0.097 LSB
-     - -0.15 mV
+     - 587.2 uV
+     - -0.031 LSB
+     - -0.06 mV
      - 26.8 ns
-     - 276 ns
-     - 0.0005 LSB
+     - 308 ns
+     - 0.0009 LSB
    * - fast_hot, extracted
-     - 627.3 uV
-     - -0.488 LSB
-     - -0.21 mV
-     - 8.2 ns
-     - 164 ns
-     - 0.0030 LSB
+     - 589.2 uV
+     - -0.155 LSB
+     - -0.06 mV
+     - 8.3 ns
+     - 193 ns
+     - 0.0033 LSB
 
-VREF moved by at most 2 uV at the turn-off in every run. The extracted core
-has a 5% larger fine step than the schematic, from the coupling of each top
-plate strap to its bottom plate (about 1.1 fF a unit in the extraction).
+VREF moved by at most 10 uV at the turn-off in every run. The schematic
+row predates C_int of units, the shaped ph1e edge and the OTA's larger
+devices, and was not rerun. With C_int drawn as 512 units the extracted
+fine step is within 0.6% of 585.9 uV at every corner (failure log,
+sections 40 and 41).
 
 The other integration method was compared once: the extracted deck at tt
 with trap in place of gear gave a coarse error of -0.2606 LSB against
@@ -207,6 +209,113 @@ machine. Against the step control of commit 1cdbc8c, the ramp's deck took
 less at fast_hot, and 24% fewer Newton iterations. The fast pass's 14 us
 deck took 28% less at tt (131.0 against 182.4 s) and 19% less at slow_cold
 (150.2 against 186.3 s), with 30% and 22% fewer time points.
+
+The table gives every long run of one ``.ci/run`` on a clean clone of
+commit 6172a09 (empty HOME, CI=true, 8 cores), with C_int of 512 units, the
+shaped ph1e edge and the OTA's larger devices, on the extracted core. Every
+run finished. CPU per period is ngspice's transient analysis time over the
+simulated periods (109 and 118), with every core busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU per period
+     - Time points per period
+     - VREF range
+     - Figures
+   * - ramp, tt
+     - 6.64 s
+     - 1,402
+     - 0.277 to 0.304 V
+     - DNL 0.0016 LSB, coarse errors -0.049 and -0.062 LSB, fine step +0.33%
+   * - ramp, slow_cold
+     - 6.96 s
+     - 1,461
+     - 0.277 to 0.304 V
+     - DNL 0.02 LSB, coarse errors -0.045 and -0.070 LSB, fine step +0.23%
+   * - ramp, fast_hot
+     - 6.17 s
+     - 1,376
+     - 0.278 to 0.306 V
+     - DNL 0.00054 LSB, coarse errors -0.120 and -0.114 LSB, fine step +0.47%
+   * - ramp, sample 1
+     - 6.50 s
+     - 1,401
+     - 0.277 to 0.304 V
+     - DNL 0.0016 LSB, coarse errors -0.293 and -0.309 LSB, fine step +0.31%
+   * - ramp, sample 2
+     - 6.80 s
+     - 1,413
+     - 0.277 to 0.305 V
+     - DNL 0.0014 LSB, coarse errors -0.352 and -0.366 LSB, fine step +2.27%
+   * - ramp, sample 3
+     - 6.33 s
+     - 1,419
+     - 0.277 to 0.305 V
+     - DNL 0.0016 LSB, coarse errors -0.072 and -0.085 LSB, fine step +0.21%
+   * - ramp, sample 4
+     - 6.67 s
+     - 1,399
+     - 0.277 to 0.304 V
+     - DNL 0.0018 LSB, coarse errors 0.136 and 0.123 LSB, fine step +0.69%
+   * - ramp, sample 5
+     - 6.20 s
+     - 1,409
+     - 0.277 to 0.305 V
+     - DNL 0.0015 LSB, coarse errors -0.594 and -0.607 LSB, fine step +2.41%
+   * - ramp, sample 6
+     - 6.37 s
+     - 1,404
+     - 0.277 to 0.304 V
+     - DNL 0.0015 LSB, coarse errors -0.015 and -0.029 LSB, fine step +0.47%
+   * - ramp, sample 7
+     - 6.20 s
+     - 1,401
+     - 0.277 to 0.305 V
+     - DNL 0.0016 LSB, coarse errors 0.464 and 0.447 LSB, fine step -2.08%
+   * - ramp, sample 8
+     - 6.09 s
+     - 1,418
+     - 0.277 to 0.304 V
+     - DNL 0.0017 LSB, coarse errors -0.037 and -0.052 LSB, fine step +0.68%
+   * - ramp, sample 9
+     - 5.89 s
+     - 1,405
+     - 0.277 to 0.305 V
+     - DNL 0.0017 LSB, coarse errors 0.106 and 0.097 LSB, fine step -0.03%
+   * - ramp, sample 10
+     - 5.79 s
+     - 1,403
+     - 0.277 to 0.304 V
+     - DNL 0.0016 LSB, coarse errors -0.361 and -0.374 LSB, fine step +0.63%
+   * - fastpass, tt
+     - 11.79 s
+     - 1,356
+     - 0.277 to 0.304 V
+     - worst error 0.356 LSB, 112.5 cycles, 166 uW, 1000.1 ns, SUM 0.088 to 1.760 V, lv 0.568 V, holds at 0.2 mV at the start, model match 2.975 LSB
+   * - fastpass, slow_cold
+     - 14.34 s
+     - 1,631
+     - 0.277 to 0.304 V
+     - worst error 0.376 LSB, 112.5 cycles, 108 uW, 1000.1 ns, SUM 0.092 to 1.613 V, lv 0.572 V, holds at 0.2 mV at the start, model match 1.084 LSB
+   * - fastpass, fast_hot
+     - 10.32 s
+     - 1,191
+     - 0.278 to 0.306 V
+     - worst error 0.287 LSB, 112.5 cycles, 270 uW, 1000.2 ns, SUM 0.082 to 1.736 V, lv 0.564 V, holds at 0.3 mV at the start, model match 2.117 LSB
+
+That CI run took 2675 s of wall time and 4.54 h of CPU (16,268 s user and
+74 s system), over both of CI's limits of 45 minutes and 4 h. The ramps
+took 9,005 s and the fast passes 4,302 s, against 6,548 and 2,853 s in the
+CI run of commit a8d60e2: with about as many time points a period, the
+CPU per period rose by 38% in the ramp and 51% in the fast pass, and the
+cause is not found yet. A first run of commit fdc7459, whose circuit and
+decks are the same, gave the same figures in 2189 s and 3.95 h of CPU.
+This price is not met and stands as an open item of CI.
+
+The table below gives the earlier CI run of commit a8d60e2, before C_int of
+units.
 
 The table gives every long run of one ``.ci/run`` on a clean clone of
 commit a8d60e2 (empty HOME, CI=true, 8 cores), on the extracted core. Every

@@ -30,30 +30,32 @@ clock and a 0.3 V reference.
 Every block is on transistors of the kit, and tresa_core is drawn, passes
 DRC and LVS, and is simulated from its extraction wherever a bench holds it.
 The table gives each row of the specification with its figure at the worst
-corner of the CI run of commit a8d60e2 (`.ci/run` on a clean clone, run
+corner of the CI run of commit 6172a09 (`.ci/run` on a clean clone, run
 record section 4), its margin and its view: extracted means tresa_core from
 its layout with the other blocks as schematic. Every long run of that CI
-run finished, and every row is met. The datasheet (`doc/datasheet.rst`)
-gives every corner.
+run finished. Every row is met but model_match, which has failed at every
+corner since C_int became 512 units (failure log, section 43) and stands
+in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives every
+corner.
 
 | Row | Limit | Worst figure | Corner | Margin | View | Status |
 |---|---|---|---|---|---|---|
-| fast_pass_error_tt | 3 LSB | 0.479 LSB | tt | 2.52 LSB | extracted | met |
-| fast_pass_error | 3 LSB | 0.499 LSB | slow_cold | 2.50 LSB | extracted | met |
+| fast_pass_error_tt | 3 LSB | 0.356 LSB | tt | 2.64 LSB | extracted | met |
+| fast_pass_error | 3 LSB | 0.376 LSB | slow_cold | 2.62 LSB | extracted | met |
 | fast_pass_cycles | 120 cycles | 112.5 cycles | every corner | 7.5 cycles | extracted | met |
-| power | 600 uW | 167 uW | tt | 433 uW | extracted | met |
-| ota_phase_margin | 55 deg | 74.8 deg | slow_cold | 19.8 deg | schematic | met |
+| power | 600 uW | 165.8 uW | tt | 434 uW | extracted | met |
+| ota_phase_margin | 55 deg | 63.5 deg | fast_hot | 8.5 deg | extracted | met |
 | bias_startup | 20 us | 8.34 us | slow_cold | 11.7 us | schematic | met |
-| fine_dnl | 0.5 LSB | 0.021 LSB | slow_cold | 0.48 LSB | extracted | met |
+| fine_dnl | 0.5 LSB | 0.020 LSB | slow_cold | 0.48 LSB | extracted | met |
 | fine_dnl_mismatch | 0.5 LSB | 0.0018 LSB | tt, 10 samples | 0.50 LSB | extracted | met |
-| coarse_step | 1 LSB | -0.493 LSB | fast_hot | 0.51 LSB | extracted | met |
-| coarse_step_mismatch | 1 LSB | -0.675 LSB | tt, sample 3 of 10 | 0.33 LSB | extracted | met |
+| coarse_step | 1 LSB | -0.120 LSB | fast_hot | 0.88 LSB | extracted | met |
+| coarse_step_mismatch | 1 LSB | -0.607 LSB | tt, sample 5 of 10 | 0.39 LSB | extracted | met |
 | hold_droop_low | 4 LSB | 3.62 LSB | fast_hot | 0.38 LSB | schematic | met |
 | hold_droop_high | 4 LSB | 0.48 LSB | fast_hot | 3.52 LSB | schematic | met |
-| model_match | 1 LSB | 0.544 LSB | fast_hot | 0.46 LSB | model against extracted | met |
-| model_inl | 4 LSB | 0.359 LSB | fast_hot | 3.64 LSB | model | met |
-| model_inl_stretch (stretch) | 2 LSB | 0.359 LSB | fast_hot | 1.64 LSB | model | met |
-| noise_stretch (stretch) | 150 uV | 107 uV, an estimate | tt | 43 uV | extracted | met |
+| model_match | 1 LSB | 2.97 LSB | tt | -1.97 LSB | model against extracted | not met, pending |
+| model_inl | 4 LSB | 0.143 LSB | fast_hot | 3.86 LSB | model | met |
+| model_inl_stretch (stretch) | 2 LSB | 0.143 LSB | fast_hot | 1.86 LSB | model | met |
+| noise_stretch (stretch) | 150 uV | 106 uV, an estimate | tt | 44 uV | extracted | met |
 | seq_fast_cycles | 600 cycles | 585 cycles | | 15 cycles | RTL around the model | met |
 | seq_precise_cycles | 4200 cycles | 4120 cycles | | 80 cycles | RTL around the model | met |
 | seq_bench_failures | 0 | 0 | | | RTL around the model | met |
@@ -63,28 +65,34 @@ gives every corner.
 | seq_hold_slack | 0 ns | 0.239 ns | slow and fast | 0.239 ns | routed block | met |
 
 The project's own rows follow, from the same run. The steps rows are met in
-both gears at every corner.
+both gears at every corner. The fine step in the mismatch run is not met
+and stands in `signoff/pending`: the OTA's offset moves the step by about
+0.55% per mV (failure log, section 42).
 
 | Row | Limit | Worst figure | Corner | View | Status |
 |---|---|---|---|---|---|
-| sum_above_ground | at least -0.1 V | 0.052 V | fast_hot | extracted | met |
-| lv_switch_rating | at most 1.32 V | 0.483 V | slow_cold | extracted | met |
-| gate_open_before_reset | at least 100 ns | 1000.1 ns | tt, slow_cold | extracted | met |
-| sum_settled_at_turn_off | within 1 mV | -0.21 mV | fast_hot | extracted | met |
-| vref_settled_at_turn_off | within 1 mV | -0.001 mV | tt | extracted | met |
-| switch_gap | at least 5 ns | 8.24 ns | fast_hot | extracted | met |
-| ph1e_lead | at least 5 ns | 8.25 ns | fast_hot | extracted | met |
-| ph2_budget | at most 500 ns | 276 ns | slow_cold | extracted | met |
-| steps_reltol | at most 0.05 LSB | 0.0030 LSB | fast_hot | extracted | met |
-| core_coarse_step (tresa_core) | within 1 LSB | -0.489 LSB | fast_hot | extracted | met |
-| core_area (tresa_core) | at most 60000 um2 | 25262 um2 | | layout | met |
+| fine_step | within 2% | +0.57% | fast_hot | extracted | met |
+| fine_step_mismatch | within 2% | +2.41% | tt, sample 5 of 10 | extracted | not met, pending |
+| ota_range_margin | at least 50 mV | 268 mV | slow_cold | model of the extracted core | met |
+| sum_above_ground | at least -0.1 V | 0.082 V | fast_hot | extracted | met |
+| lv_switch_rating | at most 1.32 V | 0.572 V | slow_cold | extracted | met |
+| gate_open_before_reset | at least 100 ns | 1000.1 ns | tt | extracted | met |
+| sum_settled_at_turn_off | within 1 mV | -0.064 mV | fast_hot | extracted | met |
+| vref_settled_at_turn_off | within 1 mV | 0.010 mV | fast_hot | extracted | met |
+| switch_gap | at least 5 ns | 8.31 ns | fast_hot | extracted | met |
+| ph1e_lead | at least 5 ns | 8.09 ns | fast_hot | extracted | met |
+| ph2_budget | at most 500 ns | 308 ns | slow_cold | extracted | met |
+| steps_reltol | at most 0.05 LSB | 0.0033 LSB | fast_hot | extracted | met |
+| core_coarse_step (tresa_core) | within 1 LSB | -0.120 LSB | fast_hot | extracted | met |
+| core_fine_step (tresa_core) | within 2% | +0.52% | fast_hot | extracted | met |
+| core_area (tresa_core) | at most 60000 um2 | 56349 um2 | | layout | met |
 
 tresa_core passes DRC and LVS (`signoff run signoff/tresa_core.toml`, SIGNOFF
 PASS). The planted circuit fault (the hold PMOS typed ten times wide) fails
 hold_droop_low, the planted logic fault (the gear rule typed ">" for ">=")
 fails seq_bench_failures, the planted layout fault (the fine unit's
 straps left off) fails LVS, and the planted fault of the model (C_int drawn
-with half of its rows) fails model_inl with 1968 LSB at tt.
+with half of its rows) fails model_inl.
 
 ## 2. Pins
 
@@ -153,11 +161,11 @@ runs are make targets whose results are kept in the run record:
 `make fault-fastpass` (R_h typed ten times short, on a copy, which is meant
 to make fast_pass_error_tt fail, and is a listed miss: at commit a8d60e2
 its worst error was 0.627 LSB, and the bench then gave no value because the
-model's hold deck cannot fit the patched hold). The CI run of commit a8d60e2
-took 1964 s on 8 cores and 3.27 h of CPU, 2.61 h of it in the 16 long runs
-(run record, section 4), so on a machine of 2 cores it would take about
-1.7 h. A second CI run, of commit 7bf5216, gave the same figures and took
-2226 s and 3.81 h of CPU for the same computation.
+model's hold deck cannot fit the patched hold). The CI run of commit 6172a09
+took 2675 s on 8 cores and 4.54 h of CPU, 3.70 h of it in the 16 long runs
+(run record, section 4), which is over CI's 45 minutes and 4 h, and stands
+in `signoff/pending` as ci_price. A first run of the same circuit, at commit
+fdc7459, took 2189 s and 3.95 h.
 
 `make schematic-png` prints the schematics of tresa_ota, tresa_hold and
 tresa_phase to `doc/sch_tresa_ota.png`, `doc/sch_tresa_hold.png` and
@@ -178,10 +186,12 @@ machine. It runs the benches at the corners of `signoff/tresa.limits.toml`
 and holds each figure to the specification. Only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, with its reason. Every row, cell and
-fault of the specification is built, and the list names only rows of the
-project's plan that are not built yet (design review, section 4). The
+fault of the specification is built. The list names the specification's
+row model_match and the project's row fine_step_mismatch, both unmet, CI's
+price, and a row of the project's plan that is not built yet (design review,
+section 4). The
 drawn core has a configuration of its own, `signoff/tresa_core.toml`, with
-DRC, LVS and one row on the extracted core.
+DRC, LVS and two rows on the extracted core, the coarse and the fine step.
 
 The fastpass bench is a command bench (`scripts/fastpass_bench.py`). At
 each corner it runs the whole circuit once and, beside it, the model's four
