@@ -14,7 +14,7 @@ xmni  INB IN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
 * leaves its channel charge on VREF and not on the floating top plate.
 xmp   OUT INB  VDDL VDDL sg13_lv_pmos w=1u    l=0.13u ng=1
 xmn   PD  INB  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xrs   OUT PD   VSS       rhigh w=0.5e-6 l=16e-6 m=1 b=0
+xrs   OUT PD   VSS       rhigh w=0.5e-6 l=16e-6 b=0
 
 * 97 fF, so that the MIM and not the switch gates sets the edge
 xpad  OUT VSS  cap_cmim w=8e-6 l=8e-6
