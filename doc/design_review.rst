@@ -377,3 +377,9 @@ yet, and its row stands in ``signoff/pending`` until it is.
        than 1 LSB.
      - ramp at every corner and sample. Beside the full 161-period ramp at
        tt (run record, section 4).
+   * - vout-load
+     - Capacitance on a VOUT slows the hold's settling in its dwell, and
+       no document gave the load.
+     - minor
+     - Pins sections name the bench's load and a largest added 0.9 pF.
+     - No bench. Derived from the hold deck's time constant.
