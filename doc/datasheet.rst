@@ -53,18 +53,19 @@ The pins are listed below. VOUT0 to VOUT7 are the hold capacitors
 themselves, so each must drive a gate or another high-impedance input.
 The figures of this datasheet hold for a load of one sg13_hv NMOS gate
 (W 1 um, L 1 um) on each VOUT, which the fastpass bench places on every
-output. The hold's block benches load it with nothing.
+output. The other benches put no capacitance on a VOUT beyond the hold's
+own.
 
 A capacitance C added on a VOUT lengthens the hold's settling in its
 two-period dwell in the ratio (5 pF + C) / 5 pF. A step across the whole
 range (4096 LSB) settles to within 0.5 LSB of RAMP in the 2 us dwell while
 the time constant stays below 2 us / ln(8192) = 222 ns. The longest hold
-settling time constant in section 4 is 187 ns, from the model bench at
-slow_cold in the CI run of commit 6172a09, so C may be at most 0.9 pF. This
-bound is derived, and no bench runs with the added load. A larger load must
-be checked against the dwell, because a hold that has not settled misses
-its level in the first pass after power-up or a large code change, until
-the next pass corrects it.
+settling time constant in section 4 is 187 ns, from the model bench's hold
+deck on the schematic hold at slow_cold in the CI run of commit 6172a09, so
+C may be at most 0.9 pF. This bound is derived, and no bench runs with the
+added load. A larger load must be checked against the dwell, because a hold
+that has not settled misses its level in the first pass after power-up or a
+large code change, until the next pass corrects it.
 
 .. list-table::
    :header-rows: 1
