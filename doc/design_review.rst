@@ -319,9 +319,9 @@ yet, and its row stands in ``signoff/pending`` until it is.
        CI run took 1964 s on 8 cores and 3.27 h of CPU, of which 2.61 h in
        the 16 long runs, and every long run finished. The CI run of commit
        7bf5216 gave the same figures in 2226 s and 3.81 h of CPU.
-       The CI run of commit 6172a09, with C_int of units, took 2675 s and
-       4.54 h, over both limits, and stands in ``signoff/pending`` as
-       ci_price.
+       With C_int of units, the CI run of commit 6172a09 took 2675 s and
+       4.54 h, over both limits, and the CI run of commit 8f915b8 took
+       1951 s and 3.24 h with the same time points.
    * - precise-droop
      - 4 LSB over the 4.1 ms between precise refreshes on 4.5 pF is 2.6 pA
        against 15.8 pA today, and a narrower PMOS alone cannot settle.

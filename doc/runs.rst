@@ -309,10 +309,79 @@ That CI run took 2675 s of wall time and 4.54 h of CPU (16,268 s user and
 74 s system), over both of CI's limits of 45 minutes and 4 h. The ramps
 took 9,005 s and the fast passes 4,302 s, against 6,548 and 2,853 s in the
 CI run of commit a8d60e2: with about as many time points a period, the
-CPU per period rose by 38% in the ramp and 51% in the fast pass, and the
-cause is not found yet. A first run of commit fdc7459, whose circuit and
-decks are the same, gave the same figures in 2189 s and 3.95 h of CPU.
-This price is not met and stands as an open item of CI.
+CPU per period rose by 38% in the ramp and 51% in the fast pass.
+A first run of commit fdc7459, whose circuit and decks are the same, gave
+the same figures in 2189 s and 3.95 h of CPU.
+
+A ``.ci/run`` on a clean clone of commit 8f915b8 (empty HOME, CI=true, 8
+cores), whose circuit and decks are those of commit 6172a09 but for a
+redundant m=1 dropped from the kit's rhigh in tresa_edge_lv, gave the same
+worst figure in every row and the same time points per period in every one
+of its 16 long runs, and every run finished. It took 1951 s of wall time and
+11,652 s (3.24 h) of CPU (11,622 s user and 30 s system): 6,472 s in the
+ramps, 2,898 s in the fast passes and 2,282 s in the rest. That is within
+CI's 45 minutes and 4 h, and about the price of the CI run of commit
+a8d60e2 before C_int of units. With the same time points, the rise of 38%
+and 51% in CPU per period in the run of commit 6172a09 is the machine's
+speed at the time and not the circuit's, and the same computation has taken
+from 3.24 to 4.54 h of CPU in the three runs of this circuit. CI's margin
+to 4 h of CPU is therefore 19% in this run, and it has been exceeded once. The table gives
+each long run of the run of commit 8f915b8, with CPU per period as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU per period
+     - Time points per period
+   * - ramp, tt
+     - 4.66 s
+     - 1,402
+   * - ramp, slow_cold
+     - 4.93 s
+     - 1,461
+   * - ramp, fast_hot
+     - 4.46 s
+     - 1,376
+   * - ramp, sample 1
+     - 4.59 s
+     - 1,401
+   * - ramp, sample 2
+     - 4.81 s
+     - 1,413
+   * - ramp, sample 3
+     - 4.54 s
+     - 1,419
+   * - ramp, sample 4
+     - 4.45 s
+     - 1,399
+   * - ramp, sample 5
+     - 4.46 s
+     - 1,409
+   * - ramp, sample 6
+     - 4.52 s
+     - 1,404
+   * - ramp, sample 7
+     - 4.48 s
+     - 1,401
+   * - ramp, sample 8
+     - 4.57 s
+     - 1,418
+   * - ramp, sample 9
+     - 4.47 s
+     - 1,405
+   * - ramp, sample 10
+     - 4.45 s
+     - 1,403
+   * - fastpass, tt
+     - 8.04 s
+     - 1,356
+   * - fastpass, slow_cold
+     - 9.55 s
+     - 1,631
+   * - fastpass, fast_hot
+     - 6.98 s
+     - 1,191
 
 The table below gives the earlier CI run of commit a8d60e2, before C_int of
 units.

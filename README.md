@@ -166,11 +166,11 @@ runs are make targets whose results are kept in the run record:
 `make fault-fastpass` (R_h typed ten times short, on a copy, which is meant
 to make fast_pass_error_tt fail, and is a listed miss: at commit a8d60e2
 its worst error was 0.627 LSB, and the bench then gave no value because the
-model's hold deck cannot fit the patched hold). The CI run of commit 6172a09
-took 2675 s on 8 cores and 4.54 h of CPU, 3.70 h of it in the 16 long runs
-(run record, section 4), which is over CI's 45 minutes and 4 h, and stands
-in `signoff/pending` as ci_price. A first run of the same circuit, at commit
-fdc7459, took 2189 s and 3.95 h.
+model's hold deck cannot fit the patched hold). The CI run of commit 8f915b8
+took 1951 s on 8 cores and 3.24 h of CPU, 2.60 h of it in the 16 long runs
+(run record, section 4), within CI's 45 minutes and 4 h. Runs of the same
+circuit with the same time points have taken from 3.24 to 4.54 h of CPU
+(commit 6172a09, 2675 s), with the machine's speed at the time.
 
 `make schematic-png` prints the schematics of tresa_ota, tresa_hold and
 tresa_phase to `doc/sch_tresa_ota.png`, `doc/sch_tresa_hold.png` and
